@@ -1,0 +1,101 @@
+cinfuse bias core, fuse to reference current ratio
+
+* SUPPLY AND INPUTS
+vdd vdd 0 {vdd}
+ib vdd vg 5u
+ven enin 0 {vdd}
+ren enin en 50
+
+* BIAS CORE
+xrep vg en vdd 0 replica_bias
+xfol vg dfuse bl dref rn 0 follower_pair
+xref rn vdd 0 ref_leg
+xcol bl park s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 s15
++ f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 f11 f12 f13 f14 f15 0 fuse_column
+xpm vdd 0 vg dfuse dref hold ipk icn vth pmirror
+xcap hold vth 0 hold_caps
+
+* FUSE 7 SELECTED, 15 UNSELECTED CELLS LEAK
+vpark park 0 0
+vs0 s0 0 0
+vs1 s1 0 0
+vs2 s2 0 0
+vs3 s3 0 0
+vs4 s4 0 0
+vs5 s5 0 0
+vs6 s6 0 0
+vs7 s7 0 {vdd}
+vs8 s8 0 0
+vs9 s9 0 0
+vs10 s10 0 0
+vs11 s11 0 0
+vs12 s12 0 0
+vs13 s13 0 0
+vs14 s14 0 0
+vs15 s15 0 0
+rf0 f0 0 25k
+rf1 f1 0 25k
+rf2 f2 0 25k
+rf3 f3 0 25k
+rf4 f4 0 25k
+rf5 f5 0 25k
+rf6 f6 0 25k
+rf7 f7 0 25k
+rf8 f8 0 25k
+rf9 f9 0 25k
+rf10 f10 0 25k
+rf11 f11 0 25k
+rf12 f12 0 25k
+rf13 f13 0 25k
+rf14 f14 0 25k
+rf15 f15 0 25k
+
+* LOADS
+* hold is held at vth, packet inputs at the packet master's level
+ehold hold 0 vth 0 1
+vipk ipk 0 0.6
+vicn icn 0 0.6
+
+* REFERENCE RESISTOR COPY AT V_F
+vm rm 0 0.275
+xm1 rm m1 0 sky130_fd_pr__res_high_po_0p69 L=9.35
+xm2 m1 m2 0 sky130_fd_pr__res_high_po_0p69 L=9.35
+xm3 m2 m3 0 sky130_fd_pr__res_high_po_0p69 L=9.35
+xm4 m3 m4 0 sky130_fd_pr__res_high_po_0p69 L=9.35
+xm5 m4 0 0 sky130_fd_pr__res_high_po_0p69 L=9.35
+
+.control
+set num_threads=1
+op
+let rref = 0.275/(-i(vm))
+set rref = "$&rref"
+let rk = rref/1000
+echo "rref_kohm = $&rk"
+foreach r 0 1 2 3 4 5 6 8 9 10 11 12 13 14 15
+  alter rf$r = $rref
+end
+
+* RATIO SWEEP
+set worst = 0
+foreach k 0.8 0.9 1.0 1.1 1.25
+  let rv = $k * $rref
+  alter rf7 = rv
+  op
+  let ratio = -i(ehold)/(-i(vipk))
+  let err = 100*abs(ratio*$k - 1)
+  echo "ratio at k $k is $&ratio"
+  if err > $worst
+    set worst = "$&err"
+  end
+end
+echo "ratio_error_pct = $worst"
+
+* OPERATING POINT AT K = 1
+alter rf7 = $rref
+op
+echo "vf_v = $&v(f7)"
+echo "vth_v = $&v(vth)"
+let idd = -1e6*@vdd[i]
+echo "idd_ua = $&idd"
+.endc
+.end
