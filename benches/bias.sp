@@ -56,18 +56,12 @@ ehold hold 0 vth 0 1
 vipk ipk 0 0.6
 vicn icn 0 0.6
 
-* REFERENCE RESISTOR COPY AT V_F
-vm rm 0 0.275
-xm1 rm m1 0 sky130_fd_pr__res_high_po_0p69 L=9.35
-xm2 m1 m2 0 sky130_fd_pr__res_high_po_0p69 L=9.35
-xm3 m2 m3 0 sky130_fd_pr__res_high_po_0p69 L=9.35
-xm4 m3 m4 0 sky130_fd_pr__res_high_po_0p69 L=9.35
-xm5 m4 0 0 sky130_fd_pr__res_high_po_0p69 L=9.35
+.include $ROOT/benches/rref_copy.inc
 
 .control
 set num_threads=1
 op
-let rref = 0.275/(-i(vm))
+let rref = v(rm)/(-i(vm))
 set rref = "$&rref"
 let rk = rref/1000
 echo "rref_kohm = $&rk"

@@ -1,0 +1,22 @@
+cinfuse margin bench: margin read of fuses at 0.9 and 1.1
+
+.param tramp=1u trst=1.5u tstart=2.02u single=0 margin=1 addr=1
+.include $ROOT/benches/cinfuse_bench.inc
+
+.control
+set num_threads=1
+set kfuse = ( 0.9 1.1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 )
+set judge = ( 1 1 0 0 0 0 0 0 0 0 0 0 0 0 0 0 )
+set first = 0
+set last = 1
+set ncount = 256
+set tail = 10
+source $ROOT/benches/read.ngs
+echo "errors = $&errors"
+echo "count_k090 = $&count0"
+echo "count_k110 = $&count1"
+
+echo "hold_min_v = $&hold_lo"
+echo "hold_max_v = $&hold_hi"
+.endc
+.end

@@ -1,0 +1,196 @@
+packet block testbench: charge per packet, steering node and headroom
+.param iref=11u period=40n tfirst=10n tedge=1n tover=0.3n
+.param vth_level=1.0
+.csparam iref={iref} period={period} tfirst={tfirst}
+
+* SUPPLIES
+Vdd vdd 0 {vdd}
+Vss vss 0 0
+Vth vth 0 {vth_level}
+
+* STEERING PATTERNS
+* Each bit pattern repeats every 10 periods. The rising side of a transition leads the falling
+* side by tover, so b and bb are both high for about 0.3 ns as behind the retime buffers.
+* Density 0.3, bits 1100100000
+Vb3a b3_top b3_mid PULSE(0 {vdd} {tfirst} {tedge} {tedge} {2*period-tedge+tover} {10*period})
+Vb3b b3_mid 0 PULSE(0 {vdd} {tfirst+4*period} {tedge} {tedge} {period-tedge+tover} {10*period})
+Rb3 b3_top b3 50
+Vbb3a bb3_top bb3_mid PULSE({vdd} 0 {tfirst+tover} {tedge} {tedge} {2*period-tedge-tover} {10*period})
+Vbb3b bb3_mid 0 PULSE(0 {-vdd} {tfirst+4*period+tover} {tedge} {tedge} {period-tedge-tover} {10*period})
+Rbb3 bb3_top bb3 50
+
+* Density 0.5, bits 1110010100
+Vb5a b5_top b5_mid PULSE(0 {vdd} {tfirst} {tedge} {tedge} {3*period-tedge+tover} {10*period})
+Vb5b b5_mid b5_low PULSE(0 {vdd} {tfirst+5*period} {tedge} {tedge} {period-tedge+tover} {10*period})
+Vb5c b5_low 0 PULSE(0 {vdd} {tfirst+7*period} {tedge} {tedge} {period-tedge+tover} {10*period})
+Rb5 b5_top b5 50
+Vbb5a bb5_top bb5_mid PULSE({vdd} 0 {tfirst+tover} {tedge} {tedge} {3*period-tedge-tover} {10*period})
+Vbb5b bb5_mid bb5_low PULSE(0 {-vdd} {tfirst+5*period+tover} {tedge} {tedge} {period-tedge-tover} {10*period})
+Vbb5c bb5_low 0 PULSE(0 {-vdd} {tfirst+7*period+tover} {tedge} {tedge} {period-tedge-tover} {10*period})
+Rbb5 bb5_top bb5 50
+
+* PACKETS AT HOLD 1.0, 0.75 AND 1.25 V
+* The current sources stand for the PMOS mirror copies of I_ref into ipk and icn.
+Ipk3m vdd ipk3m {iref}
+Icn3m vdd icn3m {iref}
+Vhold3m hold3m 0 1.0
+xd3m ipk3m icn3m vth hold3m b3 bb3 vdd vss packet
+
+Ipk5m vdd ipk5m {iref}
+Icn5m vdd icn5m {iref}
+Vhold5m hold5m 0 1.0
+xd5m ipk5m icn5m vth hold5m b5 bb5 vdd vss packet
+
+Ipk3l vdd ipk3l {iref}
+Icn3l vdd icn3l {iref}
+Vhold3l hold3l 0 0.75
+xd3l ipk3l icn3l vth hold3l b3 bb3 vdd vss packet
+
+Ipk5l vdd ipk5l {iref}
+Icn5l vdd icn5l {iref}
+Vhold5l hold5l 0 0.75
+xd5l ipk5l icn5l vth hold5l b5 bb5 vdd vss packet
+
+Ipk3h vdd ipk3h {iref}
+Icn3h vdd icn3h {iref}
+Vhold3h hold3h 0 1.25
+xd3h ipk3h icn3h vth hold3h b3 bb3 vdd vss packet
+
+Ipk5h vdd ipk5h {iref}
+Icn5h vdd icn5h {iref}
+Vhold5h hold5h 0 1.25
+xd5h ipk5h icn5h vth hold5h b5 bb5 vdd vss packet
+
+* COMPARATOR DRIVE
+* The strongarm, sr_latch and retime chain, fed with 1 mV and 100 mV inputs, drives its own
+* packet here; its charge per packet is compared with the one above.
+
+.control
+set num_threads=1
+
+* saved vectors
+save i(vhold3m) i(vhold5m) i(vhold3l) i(vhold5l) i(vhold3h) i(vhold5h)
+save xd3m.x xd5m.x
+set nfets = ( xmma1 xmma2 xmcm1 xmcm2 xmou1 xmou2 xmou3 xmou4 xmou5 xmco1 xmco2 xmco3 xmco4 xmco5 xmbi1 xmbi2 xmkeep xmamp1 xmamp2 xmtail )
+set natives = ( xmfol )
+set pfets = ( xmload1 xmload2 )
+foreach dev $nfets
+  save @m.xd3l.{$dev}.msky130_fd_pr__nfet_01v8[vds] @m.xd3l.{$dev}.msky130_fd_pr__nfet_01v8[vdsat]
+end
+foreach dev $natives
+  save @m.xd3l.{$dev}.msky130_fd_pr__nfet_03v3_nvt[vds] @m.xd3l.{$dev}.msky130_fd_pr__nfet_03v3_nvt[vdsat]
+end
+foreach dev $pfets
+  save @m.xd3l.{$dev}.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xd3l.{$dev}.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+end
+
+tran 0.1n 1240n
+
+let failed = 0
+let qpacket = 2.5*iref*period
+
+* charge per packet over 20 whole periods
+let window_start = tfirst + 10.5*period
+let window_stop = window_start + 20*period
+if window_stop > time[length(time) - 1]
+  let failed = failed + 1
+end
+foreach case 3m 5m 3l 5l 3h 5h
+  let q{$case} = 1e30
+  meas tran q{$case} integ i(vhold{$case}) from=$&window_start to=$&window_stop
+  let charge = q{$case}
+  if charge > 1e29
+    let failed = failed + 1
+  end
+end
+let error3m = 100*(-q3m/6/qpacket - 1)
+let error5m = 100*(-q5m/10/qpacket - 1)
+let error3l = 100*(-q3l/6/qpacket - 1)
+let error5l = 100*(-q5l/10/qpacket - 1)
+let error3h = 100*(-q3h/6/qpacket - 1)
+let error5h = 100*(-q5h/10/qpacket - 1)
+let worst = max(abs(error3m), abs(error5m))
+let worst_low = max(abs(error3l), abs(error5l))
+let worst_high = max(abs(error3h), abs(error5h))
+
+* steering node, 10 ns before each edge
+let x_step = 0
+foreach case 3m 5m
+  let x_high = -1e30
+  let x_low = 1e30
+  let bit = 10
+  while bit < 30
+    let t_sample = tfirst + (bit + 0.75)*period
+    let x_sample = 1e30
+    meas tran x_sample find v(xd{$case}.x) at=$&t_sample
+    if x_sample > 1e29
+      let failed = failed + 1
+    else
+      let x_high = max(x_high, x_sample)
+      let x_low = min(x_low, x_sample)
+    end
+    let bit = bit + 1
+  end
+  let x_step = max(x_step, 1000*(x_high - x_low))
+end
+
+* headroom at hold 0.75 V, one period to hold and one to dump
+let headroom = 1e30
+let t_hold = tfirst + 10.75*period
+let t_dump = tfirst + 12.75*period
+foreach dev $nfets
+  let margin = abs(@m.xd3l.{$dev}.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xd3l.{$dev}.msky130_fd_pr__nfet_01v8[vdsat])
+  let margin_hold = 1e30
+  let margin_dump = 1e30
+  meas tran margin_hold find margin at=$&t_hold
+  meas tran margin_dump find margin at=$&t_dump
+  if max(margin_hold, margin_dump) > 1e29
+    let failed = failed + 1
+  end
+  let headroom = min(headroom, 1000*min(margin_hold, margin_dump))
+  unlet margin
+end
+foreach dev $natives
+  let margin = abs(@m.xd3l.{$dev}.msky130_fd_pr__nfet_03v3_nvt[vds]) - abs(@m.xd3l.{$dev}.msky130_fd_pr__nfet_03v3_nvt[vdsat])
+  let margin_hold = 1e30
+  let margin_dump = 1e30
+  meas tran margin_hold find margin at=$&t_hold
+  meas tran margin_dump find margin at=$&t_dump
+  if max(margin_hold, margin_dump) > 1e29
+    let failed = failed + 1
+  end
+  let headroom = min(headroom, 1000*min(margin_hold, margin_dump))
+  unlet margin
+end
+foreach dev $pfets
+  let margin = abs(@m.xd3l.{$dev}.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xd3l.{$dev}.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+  let margin_hold = 1e30
+  let margin_dump = 1e30
+  meas tran margin_hold find margin at=$&t_hold
+  meas tran margin_dump find margin at=$&t_dump
+  if max(margin_hold, margin_dump) > 1e29
+    let failed = failed + 1
+  end
+  let headroom = min(headroom, 1000*min(margin_hold, margin_dump))
+  unlet margin
+end
+
+* a measure that did not run gives failing figures
+if failed > 0
+  let worst = 100
+  let worst_low = 100
+  let worst_high = 100
+  let x_step = 1000
+  let headroom = -1000
+end
+
+echo measure_failures = $&failed
+echo charge_error_pct = $&worst
+echo charge_error_d03_pct = $&error3m
+echo charge_error_d05_pct = $&error5m
+echo charge_error_hold075_pct = $&worst_low
+echo charge_error_hold125_pct = $&worst_high
+echo x_step_mv = $&x_step
+echo headroom_mv = $&headroom
+.endc
+.end

@@ -1,0 +1,29 @@
+cinfuse supply bench: margin reads at 1.0, clean and under a 100 mV supply square wave
+
+.param tramp=1u trst=1.5u tstart=2.02u single=0 margin=1 addr=2
+.include $ROOT/benches/cinfuse_bench.inc
+
+.control
+set num_threads=1
+set kfuse = ( 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 )
+set judge = ( 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 )
+set first = 0
+set last = 2
+set ncount = 256
+set tail = 10
+alterparam wave = 0.1
+source $ROOT/benches/read.ngs
+
+let shift = abs(count1 - count0)
+let shift_free = abs(count2 - count0)
+if shift_free > shift
+  let shift = shift_free
+end
+echo "count_clean = $&count0"
+echo "count_locked = $&count1"
+echo "count_free = $&count2"
+echo "count_shift = $&shift"
+echo "hold_min_v = $&hold_lo"
+echo "hold_max_v = $&hold_hi"
+.endc
+.end

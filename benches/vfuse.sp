@@ -1,0 +1,35 @@
+cinfuse vfuse bench: voltage across the selected fuse up to 10 times R_ref
+
+.param tramp=1u trst=1.5u tstart=2.02u single=0 margin=0 addr=4
+.include $ROOT/benches/cinfuse_bench.inc
+
+.control
+set num_threads=1
+* 1, 3 and 10, then a 0.1 fuse followed by a 10 fuse
+set kfuse = ( 1 3 10 0.1 10 1 1 1 1 1 1 1 1 1 1 1 )
+set judge = ( 1 1 1 1 1 0 0 0 0 0 0 0 0 0 0 0 )
+set first = 0
+set last = 4
+set ncount = 32
+set tail = 10
+set saves = ( f0 f1 f2 f3 f4 )
+source $ROOT/benches/read.ngs
+
+* PEAK OVER THE WHOLE TRANSIENT
+let peak = 0
+foreach n 0 1 2 3 4
+  meas tran vpeak max v(f$n)
+  if vpeak > peak
+    let peak = vpeak
+  end
+end
+echo "max_v = $&peak"
+
+* V_F AT K = 1
+let tfrom = tbusy + 40n*(64 + 12)
+let tto = tbusy + 40n*(64 + 44)
+meas tran vf_v avg v(f0) from=$&tfrom to=$&tto
+echo "vf_v = $&vf_v"
+echo "read_errors = $&errors"
+.endc
+.end

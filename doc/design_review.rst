@@ -1,0 +1,44 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had no part in it. They worked concrete cases through the plan with the kit's model values and reported only faults they could show. A second reading of the plan and the specification added R-7 and R-8. Each finding below has its fix and the test or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 30 8 30 24
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - DR-1 hold reset onto vth
+     - Fast corner, a 1.4 fuse read right after a 0.1 fuse. A reset switch shares hold (near vdd) with vth, so both start off balance and the count gains about 2, enough for a mismatch sample to read intact.
+     - high
+     - No reset switch. The loop runs free for 12 uncounted cycles after every select.
+     - column bench pattern holds 0.1 to 1.4 and 10 to 0.7 at every corner. powerup bench reads 1.4 after 0.1 and 0.7 after 10, with 16 mismatch samples at every corner.
+   * - DR-2 ratio budget at fast
+     - ff, 1.98 V, 125 C, res low, k = 0.8. V_F falls to 0.230 V, so Vgs tracking alone is 4.6% and the total passes 6%.
+     - high
+     - V_F = 0.275 V at typical (R_rep = 2.2 R_ref, I_ref = 11 uA). Budgets are worked at each corner's own V_F.
+     - vfuse bench prints V_F at k = 1 at every corner. bias bench prints the DC ratio error from k = 0.8 to 1.25 at every corner. The model's ratio_accuracy row is not built yet and is pending.
+   * - DR-3 PMOS diode stack headroom
+     - ss, 1.62 V, -40 C, res high. A pfet_01v8 diode over each follower leaves it 0.01 to 0.14 V of V_DS, and copies sit 0.35 to 0.8 V apart in V_SD.
+     - high
+     - pfet_01v8_lvt mirror with a wide-swing cascode, so every master and copy sits at the same V_SD.
+     - column bench prints headroom_mv, the smallest V_DS - V_DSAT of the saturated devices, at every corner.
+   * - DR-4 packet steering node
+     - Fast corner, density 0.3 to 0.5. Dumping into vdd moves the steering node by 0.2 to 0.4 V and returns 3 to 10 fC of every packet, and the master sits 0.35 to 0.45 V below the output units.
+     - medium
+     - Cascoded output units, steering above the cascode into a dump node held at hold's level, make-before-break.
+     - packet bench prints the charge of one packet against 2.5 I_ref T and the step of node x at densities 0.3 and 0.5, at every corner.
+   * - DR-5 packet width follows the decision
+     - Slow corner, k = 1 to 1.25. The packet starts when the comparator resolves, so packets come out 1.2 to 2% short depending on the input.
+     - medium
+     - A kit flip-flop retimes the latch output on the falling clock edge, and the controller counts the retimed bit.
+     - packet bench drives the comparator chain with 1 mV and 100 mV inputs and compares the charge per packet.
+   * - DR-6 integrator swing at cap low
+     - Fast corner, cap low, vth 0.83 V, k = 1.4. Hold steps 197 mV and reaches 0.63 V, below the packet's compliance and the comparator's range.
+     - medium
+     - C_hold = C_th = 5 pF, vth near 1.0 V, comparator input range 0.75 to 1.25 V with an nfet_01v8_lvt pair.
+     - margin and supply benches print hold_min_v and hold_max_v at every corner.

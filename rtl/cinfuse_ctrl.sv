@@ -1,0 +1,142 @@
+// Read sequencer, decimating counter and threshold compare of the fuse read path.
+
+// The ngspice Icarus shim advances Verilog time in these units, and with no
+// timescale it never advances at all, so keep this line.
+`timescale 1ns / 1ps
+
+module cinfuse_ctrl (
+    input  logic        clk,
+    input  logic        rst_n,
+    input  logic        start,
+    input  logic        single,
+    input  logic [3:0]  addr,
+    input  logic        margin,
+    input  logic        b,
+    output logic        en,
+    output logic        park,
+    output logic [15:0] sel,
+    output logic [15:0] data,
+    output logic [8:0]  count,
+    output logic        busy,
+    output logic        done
+);
+
+    // SEQUENCE TIMING
+    localparam int SETTLE_CYCLES  = 64;
+    localparam int FREE_CYCLES    = 12;
+    localparam int POWERUP_LENGTH = 32;
+    localparam int MARGIN_LENGTH  = 256;
+    localparam int POWERUP_LIMIT  = 13;
+    localparam int MARGIN_LIMIT   = 102;
+
+    typedef enum logic [1:0] {
+        IDLE,
+        SETTLE,
+        FREE,
+        COUNT
+    } state_t;
+
+    state_t      state;
+    logic [7:0]  timer;                 // cycles left in the phase, minus one
+    logic [3:0]  fuse;
+    logic [3:0]  last;
+    logic        margin_read;
+    logic [2:0]  start_sync;            // two synchroniser flops, one for the edge
+    logic        start_rise;
+    logic [8:0]  count_next;
+    logic        blown;
+
+    // START SYNCHRONISER
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n)
+            start_sync <= '0;
+        else
+            start_sync <= {start_sync[1:0], start};
+    end
+
+    assign start_rise = start_sync[1] & ~start_sync[2];
+
+    // COUNT AND COMPARE
+    assign count_next = count + {8'd0, b};
+    assign blown = margin_read ? (count_next < 9'(MARGIN_LIMIT))
+                               : (count_next < 9'(POWERUP_LIMIT));
+
+    // READ SEQUENCE
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            state       <= IDLE;
+            timer       <= '0;
+            fuse        <= '0;
+            last        <= '0;
+            margin_read <= 1'b0;
+            en          <= 1'b0;
+            park        <= 1'b1;
+            sel         <= '0;
+            data        <= '0;
+            count       <= '0;
+            busy        <= 1'b0;
+            done        <= 1'b0;
+        end else begin
+            case (state)
+                IDLE: begin
+                    if (start_rise) begin
+                        fuse        <= single ? addr : 4'd0;
+                        last        <= addr;
+                        margin_read <= margin;
+                        timer       <= 8'(SETTLE_CYCLES - 1);
+                        en          <= 1'b1;
+                        busy        <= 1'b1;
+                        done        <= 1'b0;
+                        state       <= SETTLE;
+                    end
+                end
+
+                SETTLE: begin
+                    if (timer == 0) begin
+                        park  <= 1'b0;
+                        sel   <= 16'(1) << fuse;
+                        timer <= 8'(FREE_CYCLES - 1);
+                        state <= FREE;
+                    end else begin
+                        timer <= timer - 1'b1;
+                    end
+                end
+
+                FREE: begin
+                    if (timer == 0) begin
+                        count <= '0;
+                        timer <= margin_read ? 8'(MARGIN_LENGTH - 1) : 8'(POWERUP_LENGTH - 1);
+                        state <= COUNT;
+                    end else begin
+                        timer <= timer - 1'b1;
+                    end
+                end
+
+                COUNT: begin
+                    count <= count_next;
+                    if (timer == 0) begin
+                        data[fuse] <= blown;
+                        if (fuse == last) begin
+                            sel   <= '0;
+                            park  <= 1'b1;
+                            en    <= 1'b0;
+                            busy  <= 1'b0;
+                            done  <= 1'b1;
+                            state <= IDLE;
+                        end else begin
+                            fuse  <= fuse + 1'b1;
+                            sel   <= sel << 1;
+                            timer <= 8'(FREE_CYCLES - 1);
+                            state <= FREE;
+                        end
+                    end else begin
+                        timer <= timer - 1'b1;
+                    end
+                end
+
+                default: state <= IDLE;
+            endcase
+        end
+    end
+
+endmodule
