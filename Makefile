@@ -17,3 +17,14 @@ build/netlist/%.spice: xschem/%.sch
 	@mkdir -p build/netlist $(HOME)/.xschem
 	$(XSCHEM) -o build/netlist -N $*.spice $<
 	@grep -q '^\.subckt $* ' $@ || { echo "no subcircuit in $@"; rm -f $@; exit 1; }
+
+# MAIN JOB AND TESTS
+.PHONY: read test
+
+read: netlists ctrl
+	signoff sim signoff/cinfuse.toml column --corner tt
+	@grep -E '^(fuse [0-9]|bit_errors)' build/signoff/cinfuse.sim.column/spec/column/tt/run.log
+
+test: netlists ctrl
+	python3 tests/test_read_script.py
+	signoff run signoff/cinfuse.toml

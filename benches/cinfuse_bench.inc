@@ -71,21 +71,21 @@ cd0 data0 0 5f
 * Each bench-model fuse is k times R_ref, read from the operating current of
 * the reference copy at this corner and temperature. The read script sets k.
 .param k0=1 k1=1 k2=1 k3=1 k4=1 k5=1 k6=1 k7=1 k8=1 k9=1 k10=1 k11=1 k12=1 k13=1 k14=1 k15=1
-bf0 f0 0 i=v(f0)*(-i(vm))/{vcopy*k0}
-bf1 f1 0 i=v(f1)*(-i(vm))/{vcopy*k1}
-bf2 f2 0 i=v(f2)*(-i(vm))/{vcopy*k2}
-bf3 f3 0 i=v(f3)*(-i(vm))/{vcopy*k3}
-bf4 f4 0 i=v(f4)*(-i(vm))/{vcopy*k4}
-bf5 f5 0 i=v(f5)*(-i(vm))/{vcopy*k5}
-bf6 f6 0 i=v(f6)*(-i(vm))/{vcopy*k6}
-bf7 f7 0 i=v(f7)*(-i(vm))/{vcopy*k7}
-bf8 f8 0 i=v(f8)*(-i(vm))/{vcopy*k8}
-bf9 f9 0 i=v(f9)*(-i(vm))/{vcopy*k9}
-bf10 f10 0 i=v(f10)*(-i(vm))/{vcopy*k10}
-bf11 f11 0 i=v(f11)*(-i(vm))/{vcopy*k11}
-bf12 f12 0 i=v(f12)*(-i(vm))/{vcopy*k12}
-bf13 f13 0 i=v(f13)*(-i(vm))/{vcopy*k13}
-bf14 f14 0 i=v(f14)*(-i(vm))/{vcopy*k14}
-bf15 f15 0 i=v(f15)*(-i(vm))/{vcopy*k15}
+bf0 f0 0 i=v(f0)*(-i(vm))/(vcopy*k0)
+bf1 f1 0 i=v(f1)*(-i(vm))/(vcopy*k1)
+bf2 f2 0 i=v(f2)*(-i(vm))/(vcopy*k2)
+bf3 f3 0 i=v(f3)*(-i(vm))/(vcopy*k3)
+bf4 f4 0 i=v(f4)*(-i(vm))/(vcopy*k4)
+bf5 f5 0 i=v(f5)*(-i(vm))/(vcopy*k5)
+bf6 f6 0 i=v(f6)*(-i(vm))/(vcopy*k6)
+bf7 f7 0 i=v(f7)*(-i(vm))/(vcopy*k7)
+bf8 f8 0 i=v(f8)*(-i(vm))/(vcopy*k8)
+bf9 f9 0 i=v(f9)*(-i(vm))/(vcopy*k9)
+bf10 f10 0 i=v(f10)*(-i(vm))/(vcopy*k10)
+bf11 f11 0 i=v(f11)*(-i(vm))/(vcopy*k11)
+bf12 f12 0 i=v(f12)*(-i(vm))/(vcopy*k12)
+bf13 f13 0 i=v(f13)*(-i(vm))/(vcopy*k13)
+bf14 f14 0 i=v(f14)*(-i(vm))/(vcopy*k14)
+bf15 f15 0 i=v(f15)*(-i(vm))/(vcopy*k15)
 
 .include $ROOT/benches/rref_copy.inc

@@ -2,6 +2,10 @@ comparator chain: decision time, wrong decisions and steering overlap
 
 .param vdd=1.8
 
+* At the default reltol of 1e-3 the solver's error on nodes near 2 V is larger than a 1 mV input,
+* and ss at 1.98 V, -40 C decided four 1 mV steps wrong. A tenfold tighter reltol removes them.
+.option reltol=1e-4
+
 * SUPPLY AND CLOCK
 vsup vdd 0 {vdd}
 vclk clksrc 0 pulse(0 {vdd} 10n 1n 1n 19n 40n)

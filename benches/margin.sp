@@ -13,8 +13,8 @@ set ncount = 256
 set tail = 10
 source $ROOT/benches/read.ngs
 echo "errors = $&errors"
-echo "count_k090 = $&count0"
-echo "count_k110 = $&count1"
+echo "count_k090 = $&fuse_count0"
+echo "count_k110 = $&fuse_count1"
 
 echo "hold_min_v = $&hold_lo"
 echo "hold_max_v = $&hold_hi"

@@ -3,6 +3,9 @@ packet block testbench: charge per packet, steering node and headroom
 .param vth_level=1.0
 .csparam iref={iref} period={period} tfirst={tfirst}
 
+* The charge figure needs 0.01 %. At the default reltol it moves by up to 0.04 %.
+.options reltol=1e-5
+
 * SUPPLIES
 Vdd vdd 0 {vdd}
 Vss vss 0 0
@@ -29,16 +32,16 @@ Vbb5b bb5_mid bb5_low PULSE(0 {-vdd} {tfirst+5*period+tover} {tedge} {tedge} {pe
 Vbb5c bb5_low 0 PULSE(0 {-vdd} {tfirst+7*period+tover} {tedge} {tedge} {period-tedge-tover} {10*period})
 Rbb5 bb5_top bb5 50
 
-* PACKETS AT HOLD 1.0, 0.75 AND 1.25 V
+* PACKETS WITH HOLD AT VTH, 0.75 V AND 1.25 V
 * The current sources stand for the PMOS mirror copies of I_ref into ipk and icn.
 Ipk3m vdd ipk3m {iref}
 Icn3m vdd icn3m {iref}
-Vhold3m hold3m 0 1.0
+Vhold3m hold3m 0 {vth_level}
 xd3m ipk3m icn3m vth hold3m b3 bb3 vdd vss packet
 
 Ipk5m vdd ipk5m {iref}
 Icn5m vdd icn5m {iref}
-Vhold5m hold5m 0 1.0
+Vhold5m hold5m 0 {vth_level}
 xd5m ipk5m icn5m vth hold5m b5 bb5 vdd vss packet
 
 Ipk3l vdd ipk3l {iref}

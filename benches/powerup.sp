@@ -14,7 +14,7 @@ set ncount = 32
 set tail = 10
 source $ROOT/benches/read.ngs
 echo "errors = $&errors"
-echo "count_k140 = $&count1"
-echo "count_k070 = $&count3"
+echo "count_k140 = $&fuse_count1"
+echo "count_k070 = $&fuse_count3"
 .endc
 .end

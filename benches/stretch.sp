@@ -13,7 +13,7 @@ set ncount = 256
 set tail = 10
 source $ROOT/benches/read.ngs
 echo "errors = $&errors"
-echo "count_k095 = $&count0"
-echo "count_k105 = $&count1"
+echo "count_k095 = $&fuse_count0"
+echo "count_k105 = $&fuse_count1"
 .endc
 .end

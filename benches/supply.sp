@@ -14,14 +14,14 @@ set tail = 10
 alterparam wave = 0.1
 source $ROOT/benches/read.ngs
 
-let shift = abs(count1 - count0)
-let shift_free = abs(count2 - count0)
+let shift = abs(fuse_count1 - fuse_count0)
+let shift_free = abs(fuse_count2 - fuse_count0)
 if shift_free > shift
   let shift = shift_free
 end
-echo "count_clean = $&count0"
-echo "count_locked = $&count1"
-echo "count_free = $&count2"
+echo "count_clean = $&fuse_count0"
+echo "count_locked = $&fuse_count1"
+echo "count_free = $&fuse_count2"
 echo "count_shift = $&shift"
 echo "hold_min_v = $&hold_lo"
 echo "hold_max_v = $&hold_hi"

@@ -1,0 +1,59 @@
+read script case: two fuses read right, counts 13 and 9
+* Digital outputs are driven with known values; no kit models are needed.
+.param k0=1 k1=1 k2=1 k3=1 k4=1 k5=1 k6=1 k7=1 k8=1 k9=1 k10=1 k11=1 k12=1 k13=1 k14=1 k15=1
+vdd vdd 0 1.8
+vstart start 0 pwl(0 0 0.9u 0 0.901u 1.8)
+vm rm 0 0.275
+rm rm 0 25k
+
+* STAND-IN FOR THE DUT NODES
+.subckt standin gnd
+vhold hold gnd pwl(0 1.0 6u 0.8 8u 1.1)
+vvth vth gnd 1.0
+vb b gnd 0
+.ends
+xdut 0 standin
+
+* BUSY, DONE AND DATA
+vbusy busy 0 pwl(0 0 1u 0 1.001u 1.8)
+vdone done 0 pwl(0 0 7.6u 0 7.601u 1.8)
+vd0 data0 0 0
+vd1 data1 0 pwl(0 0 7.0u 0 7.001u 1.8)
+vd2 data2 0 0
+vd3 data3 0 0
+vd4 data4 0 0
+vd5 data5 0 0
+vd6 data6 0 0
+vd7 data7 0 0
+vd8 data8 0 0
+vd9 data9 0 0
+vd10 data10 0 0
+vd11 data11 0 0
+vd12 data12 0 0
+vd13 data13 0 0
+vd14 data14 0 0
+vd15 data15 0 0
+
+* COUNT BUS: 13 AROUND 5.56 US, 9 AROUND 7.32 US
+vc0 count0 0 pwl(0 0 5.4u 0 5.401u 1.8 5.7u 1.8 5.701u 0 7.2u 0 7.201u 1.8 7.5u 1.8 7.501u 0)
+vc1 count1 0 0
+vc2 count2 0 pwl(0 0 5.4u 0 5.401u 1.8 5.7u 1.8 5.701u 0)
+vc3 count3 0 pwl(0 0 5.4u 0 5.401u 1.8 5.7u 1.8 5.701u 0 7.2u 0 7.201u 1.8 7.5u 1.8 7.501u 0)
+vc4 count4 0 0
+vc5 count5 0 0
+vc6 count6 0 0
+vc7 count7 0 0
+vc8 count8 0 0
+rload busy 0 1meg
+
+.control
+set kfuse = ( 0.7 1.4 1 1 1 1 1 1 1 1 1 1 1 1 1 1 )
+set judge = ( 1 1 0 0 0 0 0 0 0 0 0 0 0 0 0 0 )
+set first = 0
+set last = 1
+set ncount = 32
+set tail = 30
+source ../../benches/read.ngs
+echo "errors = $&errors"
+.endc
+.end

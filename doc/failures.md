@@ -10,3 +10,6 @@ The read benches first took R_ref from an `op` and then altered the fuse resisto
 
 ## Fuse ratio left unscaled in the bias bench
 The first bias bench used 25 kOhm bench fuses at every corner, and the ratio read 6% high at slow and 8% low at fast. R_ref is 26.9 kOhm at slow and 22.6 kOhm at fast. The bench now scales each fuse to the reference copy's value at the corner, and the ratio at k = 1 is within 0.5%.
+
+## Bench fuses read as the inverse ratio
+In the first column run every bit came out wrong, with counts near 32 minus the expected value. The bench-model fuse current was written as `v(f)*(-i(vm))/{vcopy*k}`, and the braces were expanded into the expression without parentheses, so the fuse conductance was multiplied by k instead of divided. The expression now names the parameters directly inside parentheses, and a 10 times fuse reads a count of 1 in 32.
