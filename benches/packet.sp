@@ -9,11 +9,11 @@ packet block testbench: charge per packet, steering node and headroom
 * SUPPLIES
 Vdd vdd 0 {vdd}
 Vss vss 0 0
-Vth vth 0 {vth_level}
+Vth vth 0 {vth_level} AC 1
 
 * STEERING PATTERNS
 * Each bit pattern repeats every 10 periods. The rising side of a transition leads the falling
-* side by tover, so b and bb are both high for about 0.3 ns as behind the retime buffers.
+* side by tover, so b and bb are both high for about 0.3 ns, as at the retime buffers.
 * Density 0.3, bits 1100100000
 Vb3a b3_top b3_mid PULSE(0 {vdd} {tfirst} {tedge} {tedge} {2*period-tedge+tover} {10*period})
 Vb3b b3_mid 0 PULSE(0 {vdd} {tfirst+4*period} {tedge} {tedge} {period-tedge+tover} {10*period})
@@ -65,15 +65,15 @@ Vhold5h hold5h 0 1.25
 xd5h ipk5h icn5h vth hold5h b5 bb5 vdd vss packet
 
 * COMPARATOR DRIVE
-* The strongarm, sr_latch and retime chain, fed with 1 mV and 100 mV inputs, drives its own
-* packet here; its charge per packet is compared with the one above.
+* The strongarm, sr_latch and retime chain drives a further packet here from 1 mV and 100 mV
+* inputs, and its charge per packet is compared with the one above.
 
 .control
 set num_threads=1
 
 * saved vectors
 save i(vhold3m) i(vhold5m) i(vhold3l) i(vhold5l) i(vhold3h) i(vhold5h)
-save xd3m.x xd5m.x
+save xd3m.x xd5m.x xd3m.dump
 set nfets = ( xmma1 xmma2 xmcm1 xmcm2 xmou1 xmou2 xmou3 xmou4 xmou5 xmco1 xmco2 xmco3 xmco4 xmco5 xmbi1 xmbi2 xmkeep xmamp1 xmamp2 xmtail )
 set natives = ( xmfol )
 set pfets = ( xmload1 xmload2 )
@@ -87,9 +87,27 @@ foreach dev $pfets
   save @m.xd3l.{$dev}.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xd3l.{$dev}.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 end
 
+* dump regulator, closed loop from vth with the packet dumped
+ac dec 20 100k 10g
+let dump_low = 1e30
+let dump_peak = 1e30
+let dump_band = 1e30
+meas ac dump_low find vdb(xd3m.dump) at=100k
+meas ac dump_peak max vdb(xd3m.dump)
+let dump_corner = dump_low - 3
+meas ac dump_band when vdb(xd3m.dump)=$&dump_corner
+let ac_failed = 0
+if max(dump_low, max(dump_peak, dump_band)) > 1e29
+  let ac_failed = 1
+end
+let peaking = dump_peak - dump_low
+let bandwidth = dump_band/1e6
+
 tran 0.1n 1240n
 
-let failed = 0
+let failed = ac1.ac_failed
+let peaking = ac1.peaking
+let bandwidth = ac1.bandwidth
 let qpacket = 2.5*iref*period
 
 * charge per packet over 20 whole periods
@@ -185,6 +203,8 @@ if failed > 0
   let worst_high = 100
   let x_step = 1000
   let headroom = -1000
+  let peaking = 100
+  let bandwidth = 0
 end
 
 echo measure_failures = $&failed
@@ -195,5 +215,7 @@ echo charge_error_hold075_pct = $&worst_low
 echo charge_error_hold125_pct = $&worst_high
 echo x_step_mv = $&x_step
 echo headroom_mv = $&headroom
+echo dump_peaking_db = $&peaking
+echo dump_bandwidth_mhz = $&bandwidth
 .endc
 .end
