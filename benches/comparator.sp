@@ -2,8 +2,8 @@ comparator chain: decision time, wrong decisions and steering overlap
 
 .param vdd=1.8
 
-* At the default reltol of 1e-3 the solver's error on nodes near 2 V is larger than a 1 mV input,
-* and ss at 1.98 V, -40 C decided four 1 mV steps wrong. A tenfold tighter reltol removes them.
+* Keep reltol at 1e-4. At the default of 1e-3 the solver error on nodes near 2 V exceeds a 1 mV input,
+* and ss at 1.98 V and -40 C then decided four 1 mV steps wrong.
 .option reltol=1e-4
 
 * SUPPLY AND CLOCK
@@ -47,7 +47,7 @@ cgatebb bb 0 20f
 .control
 set num_threads=1
 save v(vdd) v(ck) v(sb) v(rb) v(b) v(bb)
-tran 10p 2300n 0 50p
+tran 10p 2300n 0 200p
 linearize v(vdd) v(ck) v(sb) v(rb) v(b) v(bb)
 
 * LOGIC LEVELS
