@@ -1,7 +1,7 @@
 packet block testbench: charge per packet, steering node and headroom
 .param iref=11u period=40n tfirst=10n tedge=1n tover=0.3n
 .param vth_level=1.0
-.csparam iref={iref} period={period} tfirst={tfirst}
+.csparam iref={iref} period={period} tfirst={tfirst} supply={vdd}
 
 * The charge figure needs 0.01 %. At the default reltol it moves by up to 0.04 %.
 .options reltol=1e-5
@@ -65,8 +65,59 @@ Vhold5h hold5h 0 1.25
 xd5h ipk5h icn5h vth hold5h b5 bb5 vdd vss packet
 
 * COMPARATOR DRIVE
-* The strongarm, sr_latch and retime chain drives a further packet here from 1 mV and 100 mV
-* inputs, and its charge per packet is compared with the one above.
+* Decisions alternate high and low, so every packet starts and ends inside the window. Each
+* packet starts on a high decision of 1 mV or 100 mV and ends on a low decision of 100 mV, which
+* is the case where a packet taken from q would come out short.
+.param small=1m large=100m tswitch=10n
+.param settle={exp(-(period-tswitch)/5n)}
+
+* The inputs step tswitch after each decision and settle through 1 kOhm and 5 pF for the rest of
+* the period. The source levels are raised by the unsettled part, so the inputs sit at the nominal
+* levels when the comparator samples them.
+.param high1={vth_level + (small*(1-settle) + large*settle)/(1-2*settle)}
+.param low1={vth_level - (large*(1-settle) + small*settle)/(1-2*settle)}
+.param high100={vth_level + large}
+.param low100={vth_level - large}
+
+* clock and reset
+Vclk clk_top 0 PULSE(0 {vdd} {tfirst} {tedge} {tedge} {period/2-tedge} {period})
+Rclk clk_top clk 50
+Vrst rst_top 0 PWL(0 0 {tfirst} 0 {tfirst+tedge} {vdd})
+Rrst rst_top rstb 50
+
+* 1 mV chain
+Vinp1 inp1_top 0 PULSE({low1} {high1} {tfirst+period+tswitch} {tedge} {tedge} {period-tedge} {2*period})
+Rinp1 inp1_top inp1 1k
+Cinp1 inp1 0 5p
+Vinn1 inn1_top 0 {vth_level}
+Rinn1 inn1_top inn1 1k
+Cinn1 inn1 0 5p
+xck1 clk vdd vss ck1 clkbuf
+xsa1 inp1 inn1 ck1 vdd vss sb1 rb1 strongarm
+xsr1 sb1 rb1 vdd vss q1 qb1 sr_latch
+xrt1 q1 ck1 rstb vdd vss bc1 bbc1 retime
+xcount1 bc1 vss vss vdd vdd bcn1 sky130_fd_sc_hd__inv_1
+Ipkc1 vdd ipkc1 {iref}
+Icnc1 vdd icnc1 {iref}
+Vholdc1 holdc1 0 {vth_level}
+xdc1 ipkc1 icnc1 vth holdc1 bc1 bbc1 vdd vss packet
+
+* 100 mV chain
+Vinp100 inp100_top 0 PULSE({low100} {high100} {tfirst+period+tswitch} {tedge} {tedge} {period-tedge} {2*period})
+Rinp100 inp100_top inp100 1k
+Cinp100 inp100 0 5p
+Vinn100 inn100_top 0 {vth_level}
+Rinn100 inn100_top inn100 1k
+Cinn100 inn100 0 5p
+xck100 clk vdd vss ck100 clkbuf
+xsa100 inp100 inn100 ck100 vdd vss sb100 rb100 strongarm
+xsr100 sb100 rb100 vdd vss q100 qb100 sr_latch
+xrt100 q100 ck100 rstb vdd vss bc100 bbc100 retime
+xcount100 bc100 vss vss vdd vdd bcn100 sky130_fd_sc_hd__inv_1
+Ipkc100 vdd ipkc100 {iref}
+Icnc100 vdd icnc100 {iref}
+Vholdc100 holdc100 0 {vth_level}
+xdc100 ipkc100 icnc100 vth holdc100 bc100 bbc100 vdd vss packet
 
 .control
 set num_threads=1
@@ -74,6 +125,7 @@ set num_threads=1
 * saved vectors
 save i(vhold3m) i(vhold5m) i(vhold3l) i(vhold5l) i(vhold3h) i(vhold5h)
 save xd3m.x xd5m.x xd3m.dump
+save i(vholdc1) i(vholdc100) v(bc1) v(bc100)
 set nfets = ( xmma1 xmma2 xmcm1 xmcm2 xmou1 xmou2 xmou3 xmou4 xmou5 xmco1 xmco2 xmco3 xmco4 xmco5 xmbi1 xmbi2 xmkeep xmamp1 xmamp2 xmtail )
 set natives = ( xmfol )
 set pfets = ( xmload1 xmload2 )
@@ -155,6 +207,39 @@ foreach case 3m 5m
   let x_step = max(x_step, 1000*(x_high - x_low))
 end
 
+* comparator chains, 10 packets in the 20 periods after the tenth decision
+let chain_start = tfirst + 10*period
+let chain_stop = chain_start + 20*period
+if chain_stop > time[length(time) - 1]
+  let failed = failed + 1
+end
+foreach case 1 100
+  let bit = 10
+  while bit < 30
+    let t_sample = tfirst + (bit + 1)*period
+    let b_sample = 1e30
+    meas tran b_sample find v(bc{$case}) at=$&t_sample
+    if b_sample > 1e29
+      let failed = failed + 1
+    else
+      let expected = 1 - (bit - 2*floor(bit/2))
+      if (b_sample > supply/2) ne expected
+        let failed = failed + 1
+      end
+    end
+    let bit = bit + 1
+  end
+  let qc{$case} = 1e30
+  meas tran qc{$case} integ i(vholdc{$case}) from=$&chain_start to=$&chain_stop
+  let charge = qc{$case}
+  if charge > 1e29
+    let failed = failed + 1
+  end
+end
+let charge_1mv = 100*(-qc1/10/qpacket - 1)
+let charge_100mv = 100*(-qc100/10/qpacket - 1)
+let timing_shift = abs(charge_1mv - charge_100mv)
+
 * headroom at hold 0.75 V, one period to hold and one to dump
 let headroom = 1e30
 let t_hold = tfirst + 10.75*period
@@ -205,6 +290,9 @@ if failed > 0
   let headroom = -1000
   let peaking = 100
   let bandwidth = 0
+  let charge_1mv = 100
+  let charge_100mv = 100
+  let timing_shift = 100
 end
 
 echo measure_failures = $&failed
@@ -217,5 +305,8 @@ echo x_step_mv = $&x_step
 echo headroom_mv = $&headroom
 echo dump_peaking_db = $&peaking
 echo dump_bandwidth_mhz = $&bandwidth
+echo charge_1mv_pct = $&charge_1mv
+echo charge_100mv_pct = $&charge_100mv
+echo timing_shift_pct = $&timing_shift
 .endc
 .end
