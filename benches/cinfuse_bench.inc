@@ -13,11 +13,11 @@ ibias vdd ibias 5u
 * locked to clk/4 whose edges end 1 ns before a rising clock edge, fuse 2
 * under a free-running 1.37 MHz wave. Start rises half a period after a clock
 * edge, the controller raises en on the third rising edge after it, and a
-* margin read of one fuse lasts 268 cycles.
+* margin read of one fuse lasts 276 cycles.
 .param wave=0
 .param first_cycle={floor(tstart/40n) + 3 + 64}
-.param t1={(first_cycle + 268)*40n - 3n} t2={(first_cycle + 2*268)*40n}
-.param n1=67 n2=14
+.param t1={(first_cycle + 276)*40n - 3n} t2={(first_cycle + 2*276)*40n}
+.param n1=69 n2=15
 vlock vdd vdd_a pulse(0 {wave} {t1} 2n 2n 78n 160n {n1})
 vlock_mid vdd_a vdd_b pwl(0 0 {t1} 0 {t1+2n} {-wave/2} {t1+n1*160n} {-wave/2} {t1+n1*160n+2n} 0)
 vfree vdd_b vdd_c pulse(0 {wave} {t2} 2n 2n 363n 730n {n2})

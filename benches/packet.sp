@@ -65,19 +65,18 @@ Vhold5h hold5h 0 1.25
 xd5h ipk5h icn5h vth hold5h b5 bb5 vdd vss packet
 
 * COMPARATOR DRIVE
-* Decisions alternate high and low, so every packet starts and ends inside the window. Each
-* packet starts on a high decision of 1 mV or 100 mV and ends on a low decision of 100 mV, which
-* is the case where a packet taken from q would come out short.
-.param small=1m large=100m tswitch=10n
-.param settle={exp(-(period-tswitch)/5n)}
+* Decisions alternate high and low, and the high ones alternate between 1 mV and 100 mV. Every
+* packet ends on a low decision of 100 mV, so a packet started on 1 mV would come out short if
+* its width followed the decision time.
+.param small=1m large=100m tswitch=10n rin=1k cin=5p
 
-* The inputs step tswitch after each decision and settle through 1 kOhm and 5 pF for the rest of
-* the period. The source levels are raised by the unsettled part, so the inputs sit at the nominal
-* levels when the comparator samples them.
-.param high1={vth_level + (small*(1-settle) + large*settle)/(1-2*settle)}
-.param low1={vth_level - (large*(1-settle) + small*settle)/(1-2*settle)}
-.param high100={vth_level + large}
-.param low100={vth_level - large}
+* The inputs step tswitch after each decision and settle through rin and cin for the rest of the
+* period. The 1 mV level is raised by what is left of the step from the low level, so the input
+* is 1 mV at the clock edge.
+.param settle={exp(-(period-tswitch-tedge/2)/(rin*cin))}
+.param low={vth_level-large}
+.param high_small={vth_level+(small+large*settle)/(1-settle)}
+.param high_large={vth_level+large}
 
 * clock and reset
 Vclk clk_top 0 PULSE(0 {vdd} {tfirst} {tedge} {tedge} {period/2-tedge} {period})
@@ -85,39 +84,26 @@ Rclk clk_top clk 50
 Vrst rst_top 0 PWL(0 0 {tfirst} 0 {tfirst+tedge} {vdd})
 Rrst rst_top rstb 50
 
-* 1 mV chain
-Vinp1 inp1_top 0 PULSE({low1} {high1} {tfirst+period+tswitch} {tedge} {tedge} {period-tedge} {2*period})
-Rinp1 inp1_top inp1 1k
-Cinp1 inp1 0 5p
-Vinn1 inn1_top 0 {vth_level}
-Rinn1 inn1_top inn1 1k
-Cinn1 inn1 0 5p
-xck1 clk vdd vss ck1 clkbuf
-xsa1 inp1 inn1 ck1 vdd vss sb1 rb1 strongarm
-xsr1 sb1 rb1 vdd vss q1 qb1 sr_latch
-xrt1 q1 ck1 rstb vdd vss bc1 bbc1 retime
-xcount1 bc1 vss vss vdd vdd bcn1 sky130_fd_sc_hd__inv_1
-Ipkc1 vdd ipkc1 {iref}
-Icnc1 vdd icnc1 {iref}
-Vholdc1 holdc1 0 {vth_level}
-xdc1 ipkc1 icnc1 vth holdc1 bc1 bbc1 vdd vss packet
+* inputs, decisions repeat high 1 mV, low, high 100 mV, low
+Vinpa inp_top inp_mid PULSE({low} {high_small} {tfirst+period+tswitch} {tedge} {tedge} {period-tedge} {2*period})
+Vinpb inp_mid 0 PULSE(0 {high_large-high_small} {tfirst+3*period+tswitch} {tedge} {tedge} {period-tedge} {4*period})
+Rinp inp_top inp {rin}
+Cinp inp 0 {cin}
+Vinn inn_top 0 {vth_level}
+Rinn inn_top inn {rin}
+Cinn inn 0 {cin}
 
-* 100 mV chain
-Vinp100 inp100_top 0 PULSE({low100} {high100} {tfirst+period+tswitch} {tedge} {tedge} {period-tedge} {2*period})
-Rinp100 inp100_top inp100 1k
-Cinp100 inp100 0 5p
-Vinn100 inn100_top 0 {vth_level}
-Rinn100 inn100_top inn100 1k
-Cinn100 inn100 0 5p
-xck100 clk vdd vss ck100 clkbuf
-xsa100 inp100 inn100 ck100 vdd vss sb100 rb100 strongarm
-xsr100 sb100 rb100 vdd vss q100 qb100 sr_latch
-xrt100 q100 ck100 rstb vdd vss bc100 bbc100 retime
-xcount100 bc100 vss vss vdd vdd bcn100 sky130_fd_sc_hd__inv_1
-Ipkc100 vdd ipkc100 {iref}
-Icnc100 vdd icnc100 {iref}
-Vholdc100 holdc100 0 {vth_level}
-xdc100 ipkc100 icnc100 vth holdc100 bc100 bbc100 vdd vss packet
+* chain
+xclkbuf clk vdd vss ck clkbuf
+xstrongarm inp inn ck vdd vss sb rb strongarm
+xlatch sb rb vdd vss q qb sr_latch
+xretime q ck rstb vdd vss bc bbc retime
+* controller input on b
+xcount bc vss vss vdd vdd bcn sky130_fd_sc_hd__inv_1
+Ipkc vdd ipkc {iref}
+Icnc vdd icnc {iref}
+Vholdc holdc 0 {vth_level}
+xdc ipkc icnc vth holdc bc bbc vdd vss packet
 
 .control
 set num_threads=1
@@ -125,7 +111,7 @@ set num_threads=1
 * saved vectors
 save i(vhold3m) i(vhold5m) i(vhold3l) i(vhold5l) i(vhold3h) i(vhold5h)
 save xd3m.x xd5m.x xd3m.dump
-save i(vholdc1) i(vholdc100) v(bc1) v(bc100)
+save i(vholdc) v(bc)
 set nfets = ( xmma1 xmma2 xmcm1 xmcm2 xmou1 xmou2 xmou3 xmou4 xmou5 xmco1 xmco2 xmco3 xmco4 xmco5 xmbi1 xmbi2 xmkeep xmamp1 xmamp2 xmtail )
 set natives = ( xmfol )
 set pfets = ( xmload1 xmload2 )
@@ -207,37 +193,49 @@ foreach case 3m 5m
   let x_step = max(x_step, 1000*(x_high - x_low))
 end
 
-* comparator chains, 10 packets in the 20 periods after the tenth decision
+* comparator chain, decisions 10 to 29 on b
 let chain_start = tfirst + 10*period
 let chain_stop = chain_start + 20*period
 if chain_stop > time[length(time) - 1]
   let failed = failed + 1
 end
-foreach case 1 100
-  let bit = 10
-  while bit < 30
-    let t_sample = tfirst + (bit + 1)*period
-    let b_sample = 1e30
-    meas tran b_sample find v(bc{$case}) at=$&t_sample
-    if b_sample > 1e29
+let bit = 10
+while bit < 30
+  let t_sample = tfirst + (bit + 1)*period
+  let b_sample = 1e30
+  meas tran b_sample find v(bc) at=$&t_sample
+  if b_sample > 1e29
+    let failed = failed + 1
+  else
+    let expected = 1 - (bit - 2*floor(bit/2))
+    if (b_sample > supply/2) ne expected
       let failed = failed + 1
-    else
-      let expected = 1 - (bit - 2*floor(bit/2))
-      if (b_sample > supply/2) ne expected
-        let failed = failed + 1
-      end
     end
-    let bit = bit + 1
   end
-  let qc{$case} = 1e30
-  meas tran qc{$case} integ i(vholdc{$case}) from=$&chain_start to=$&chain_stop
-  let charge = qc{$case}
-  if charge > 1e29
+  let bit = bit + 1
+end
+
+* comparator chain, one packet in each pair of periods
+let q_small = 0
+let q_large = 0
+let bit = 10
+while bit < 30
+  let t_from = tfirst + bit*period
+  let t_to = t_from + 2*period
+  let q_pair = 1e30
+  meas tran q_pair integ i(vholdc) from=$&t_from to=$&t_to
+  if q_pair > 1e29
     let failed = failed + 1
   end
+  if bit - 4*floor(bit/4) eq 2
+    let q_small = q_small + q_pair
+  else
+    let q_large = q_large + q_pair
+  end
+  let bit = bit + 2
 end
-let charge_1mv = 100*(-qc1/10/qpacket - 1)
-let charge_100mv = 100*(-qc100/10/qpacket - 1)
+let charge_1mv = 100*(-q_small/5/qpacket - 1)
+let charge_100mv = 100*(-q_large/5/qpacket - 1)
 let timing_shift = abs(charge_1mv - charge_100mv)
 
 * headroom at hold 0.75 V, one period to hold and one to dump
@@ -284,6 +282,8 @@ end
 * a measure that did not run gives failing figures
 if failed > 0
   let worst = 100
+  let error3m = 100
+  let error5m = 100
   let worst_low = 100
   let worst_high = 100
   let x_step = 1000

@@ -26,8 +26,8 @@ end
 echo "max_v = $&peak"
 
 * V_F AT K = 1
-let tfrom = tbusy + 40n*(64 + 12)
-let tto = tbusy + 40n*(64 + 44)
+let tfrom = tbusy + 40n*(64 + $free)
+let tto = tbusy + 40n*(64 + $free + 32)
 meas tran vf_v avg v(f0) from=$&tfrom to=$&tto
 echo "vf_v = $&vf_v"
 echo "read_errors = $&errors"

@@ -23,7 +23,7 @@ module cinfuse_ctrl (
 
     // SEQUENCE TIMING
     localparam int SETTLE_CYCLES  = 64;
-    localparam int FREE_CYCLES    = 12;
+    localparam int FREE_CYCLES    = 20;
     localparam int POWERUP_LENGTH = 32;
     localparam int MARGIN_LENGTH  = 256;
     localparam int POWERUP_LIMIT  = 13;

@@ -7,14 +7,14 @@ E {}
 C {iopin.sym} -300 0 0 0 {name=p1 lab=hold}
 C {iopin.sym} -300 40 0 0 {name=p2 lab=vth}
 C {iopin.sym} -300 80 0 0 {name=p3 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 0 0 0 {name=C1 model=cap_mim_m3_1 W=50 L=50 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 0 0 0 {name=C1 model=cap_mim_m3_1 W=67 L=67 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 -30 0 0 {name=l0_c0 sig_type=std_logic lab=hold}
 C {lab_pin.sym} 0 30 0 0 {name=l0_c1 sig_type=std_logic lab=vss}
-T {C_hold 5.1 pF, 4.5 pF at cap low} 60 -50 0 0 0.2 0.2 {}
+T {C_hold 9.0 pF, keeps hold over 0.75 V at cap low} 60 -50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 440 0 0 0 {name=C2 model=cap_mim_m3_1 W=50 L=50 MF=1 spiceprefix=X}
 C {lab_pin.sym} 440 -30 0 0 {name=l1_c0 sig_type=std_logic lab=vth}
 C {lab_pin.sym} 440 30 0 0 {name=l1_c1 sig_type=std_logic lab=vss}
-T {C_th, same as C_hold} 500 -50 0 0 0.2 0.2 {}
+T {C_th 5.1 pF, vth settles in 64 cycles} 500 -50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p69.sym} 880 0 0 0 {name=RRT0 L=9.35 model=res_high_po_0p69 spiceprefix=X mult=1}
 C {lab_pin.sym} 880 -30 0 0 {name=l2_P sig_type=std_logic lab=vth}
 C {lab_pin.sym} 880 30 0 0 {name=l2_M sig_type=std_logic lab=rt1}

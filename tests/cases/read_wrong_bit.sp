@@ -16,7 +16,7 @@ xdut 0 standin
 
 * BUSY, DONE AND DATA
 vbusy busy 0 pwl(0 0 1u 0 1.001u 1.8)
-vdone done 0 pwl(0 0 7.6u 0 7.601u 1.8)
+vdone done 0 pwl(0 0 8.2u 0 8.201u 1.8)
 vd0 data0 0 0
 vd1 data1 0 pwl(0 0 7.0u 0 7.001u 0)
 vd2 data2 0 0
@@ -34,11 +34,11 @@ vd13 data13 0 0
 vd14 data14 0 0
 vd15 data15 0 0
 
-* COUNT BUS: 13 AROUND 5.56 US, 9 AROUND 7.32 US
-vc0 count0 0 pwl(0 0 5.4u 0 5.401u 1.8 5.7u 1.8 5.701u 0 7.2u 0 7.201u 1.8 7.5u 1.8 7.501u 0)
+* COUNT BUS: 13 AROUND 5.88 US, 9 AROUND 7.96 US
+vc0 count0 0 pwl(0 0 5.7u 0 5.701u 1.8 6.0u 1.8 6.001u 0 7.8u 0 7.801u 1.8 8.1u 1.8 8.101u 0)
 vc1 count1 0 0
-vc2 count2 0 pwl(0 0 5.4u 0 5.401u 1.8 5.7u 1.8 5.701u 0)
-vc3 count3 0 pwl(0 0 5.4u 0 5.401u 1.8 5.7u 1.8 5.701u 0 7.2u 0 7.201u 1.8 7.5u 1.8 7.501u 0)
+vc2 count2 0 pwl(0 0 5.7u 0 5.701u 1.8 6.0u 1.8 6.001u 0)
+vc3 count3 0 pwl(0 0 5.7u 0 5.701u 1.8 6.0u 1.8 6.001u 0 7.8u 0 7.801u 1.8 8.1u 1.8 8.101u 0)
 vc4 count4 0 0
 vc5 count5 0 0
 vc6 count6 0 0
