@@ -42,3 +42,13 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - medium
      - C_hold = C_th = 5 pF, vth near 1.0 V, comparator input range 0.75 to 1.25 V with an nfet_01v8_lvt pair.
      - margin and supply benches print hold_min_v and hold_max_v at every corner.
+   * - R-7 hold below the packet's limit at fast
+     - Fast corner, cap low, margin read near k = 1. A decision steers its packet from the next falling edge, so the next decision sees half of it and two packets can come back to back. With C_hold = 5 pF hold fell to 0.686 V in the margin bench at fast, below the packet's 0.75 V saturation limit.
+     - medium
+     - C_hold raised to 9 pF, which halves the step, and the free run raised to 20 cycles so hold still returns from the top rail before counting. The margin bench at fast then gives 0.791 V.
+     - project rows hold_low (margin.hold_min_v at least 0.75 V) and hold_high (margin.hold_max_v at most 1.25 V) at every corner. The half-period delay goes into the model, which is not built yet and is listed in signoff/pending.
+   * - R-8 model rows blind to leakage, select R_on and mirror error
+     - Fast corner, k = 1.25. Vgs tracking already puts the fuse current 3 to 4% high, and leakage of the 15 unselected selects would add more, but a model without these terms still reports about 4% and ratio_accuracy passes.
+     - medium
+     - The model will take its I_fuse / I_ref curve from a DC run of the joined replica, followers, full 16-cell column with its unselected cells, reference leg and mirror at each corner over k = 0.8 to 1.25.
+     - bias bench prints that DC ratio error at every corner now (3.3% at tt, 3.0% at slow, 3.8% at fast, schematic). The model and its ratio_accuracy row are not built yet and are listed in signoff/pending.

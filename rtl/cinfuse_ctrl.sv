@@ -1,8 +1,12 @@
 // Read sequencer, decimating counter and threshold compare of the fuse read path.
 
 // The ngspice Icarus shim advances Verilog time in these units, and with no
-// timescale it never advances at all, so keep this line.
-`timescale 1ns / 1ps
+// timescale it never advances at all, so keep this line. The shim reports an
+// error whenever ngspice backs up a time step by more than one tick, which it
+// does by a few tens of ps on the supply ramp. A 100 ps tick hides those, and
+// the 100 ps output delay of the d_cosim model keeps every output event at or
+// after the analog time.
+`timescale 1ns / 100ps
 
 module cinfuse_ctrl (
     input  logic        clk,

@@ -13,3 +13,27 @@ The first bias bench used 25 kOhm bench fuses at every corner, and the ratio rea
 
 ## Bench fuses read as the inverse ratio
 In the first column run every bit came out wrong, with counts near 32 minus the expected value. The bench-model fuse current was written as `v(f)*(-i(vm))/{vcopy*k}`, and the braces were expanded into the expression without parentheses, so the fuse conductance was multiplied by k instead of divided. The expression now names the parameters directly inside parentheses, and a 10 times fuse reads a count of 1 in 32.
+
+## Hold below the packet's limit at fast
+With C_hold = 5 pF the margin bench at fast let hold fall to 0.686 V while counting, under the 0.75 V from which the packet is held saturated. A decision on the rising edge steers its packet only from the next falling edge, so the next decision sees half of it and two packets can follow each other. C_hold is now 9 pF and the free run 20 cycles, and the margin bench at fast gives 0.791 V.
+
+## Mirror master cascodes at the edge of saturation at fast
+At fast (ff, 1.98 V, 125 C) the column bench gives a headroom of -17 mV on the cascodes of the two mirror masters. pfet_01v8_lvt sits near 0.19 V of threshold there, so the master's V_SG of 0.40 V must hold both the mirror device (V_DSAT 0.22 V) and its cascode (0.14 V). Wider or narrower units move the margin from one device to the other but not both over 100 mV. The requirement of 100 mV holds at slow, where the figure is 122 mV. At fast the bias bench reads the fuse to reference ratio within 0.3% at k = 1, so we leave this open and print the figure at every corner.
+
+## Native follower on the dump node
+The packet's dump node was first driven by an nfet_03v3_nvt follower with its gate on vth. Its V_GS at 33 uA ran from -0.03 to +0.24 V over the corners, so the dump node sat far from hold and node x moved on every steering change. An amplifier now regulates the follower gate so that the dump node follows vth, with a one-unit keep-alive current.
+
+## Packet cascodes loading node x
+8/1 output cascodes put about 25 fF on node x and gave a packet error of 0.39% at hold = 0.75 V at fast. 4/0.5 cascodes cut it to 0.18%.
+
+## Packet cascode bias margin
+With seven 5 kOhm units in the packet's cascode bias the master cascode kept only 91 mV of margin at ff with res high. Seven 4.57 kOhm units leave at least 123 mV over the process and resistor crossings.
+
+## Comparator pfet length
+The first StrongARM used pfet_01v8_lvt at L = 0.15 in the cross-coupled pair, and ngspice found no model. The shortest bin of this device is 0.35 um, which the latch now uses.
+
+## Retime overlap
+With buf_1 as the delay, b and bb overlapped only 20 to 80 ps at tt, because the OR gate's rise and fall delays cancel most of the buffer delay. dlygate4sd3_1 with or2_2 gives 0.32 to 0.52 ns of overlap.
+
+## Comparator decisions at the default tolerance
+At ss, 1.98 V, -40 C and 1.25 V common mode, four 1 mV steps came out wrong in the comparator bench while constant inputs decided correctly. The solver's error at reltol = 1e-3 exceeds 1 mV on nodes near 2 V. The comparator bench runs at reltol = 1e-4.
