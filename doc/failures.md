@@ -5,6 +5,9 @@ Each entry is a failure met while designing, with its cause and its fix.
 ## Mirror cascode out of saturation at slow
 The first pmirror used 8/2 pfet_01v8_lvt units and a cascode bias drop of one R_ref copy (V_F). In the bias bench at slow the hold copy's cascode kept only 40 mV over V_DSAT with hold at vth, and at tt the master sat at 0.46 V of V_SD. The 8/2 units ran in strong inversion (V_DSAT near 0.3 V), and the cascode's lower V_SG added to the drop. We widened the units to 32/2, which brings V_DSAT to 0.13 to 0.22 V, and cut the bias drop to 3 units, so the masters sit near 0.27 V of V_SD at every corner.
 
+## Time reversal in the Icarus shim
+In the first full run, 4 of the 48 powerup mismatch runs at slow gave no value. The Icarus shim of d_cosim printed a time-reversal error when ngspice backed up a time step by 30 to 70 ps on the supply ramp, while the controller was still in reset. The controller now uses a 100 ps time precision, so a back-up within one tick is not reported, and the 100 ps output delay of the d_cosim model keeps every output event at or after the analog time. The 16 slow samples then ran clean.
+
 ## Fuse scaling by an operating point before the transient
 The read benches first took R_ref from an `op` and then altered the fuse resistors before `tran`. With the controller in d_cosim, the Icarus simulation starts in the `op` and can't be run again, so the transient ran with no controller. The fuses are now bench-model conductances scaled to the reference copy's own operating current, set before the only simulation of the deck.
 
@@ -18,7 +21,7 @@ In the first column run every bit came out wrong, with counts near 32 minus the 
 With C_hold = 5 pF the margin bench at fast let hold fall to 0.686 V while counting, under the 0.75 V from which the packet is held saturated. A decision on the rising edge steers its packet only from the next falling edge, so the next decision sees half of it and two packets can follow each other. C_hold is now 9 pF and the free run 20 cycles, and the margin bench at fast gives 0.791 V.
 
 ## Mirror master cascodes at the edge of saturation at fast
-At fast (ff, 1.98 V, 125 C) the column bench gives a headroom of -17 mV on the cascodes of the two mirror masters. pfet_01v8_lvt sits near 0.19 V of threshold there, so the master's V_SG of 0.40 V must hold both the mirror device (V_DSAT 0.22 V) and its cascode (0.14 V). Wider or narrower units move the margin from one device to the other but not both over 100 mV. The requirement of 100 mV holds at slow, where the figure is 122 mV. At fast the bias bench reads the fuse to reference ratio within 0.3% at k = 1, so we leave this open and print the figure at every corner.
+At fast (ff, 1.98 V, 125 C) the column bench gives a headroom of -17 mV on the cascodes of the two mirror masters. pfet_01v8_lvt sits near 0.19 V of threshold there, so the master's V_SG of 0.40 V must hold both the mirror device (V_DSAT 0.22 V) and its cascode (0.14 V). We tried nine sets of mirror and cascode sizes (units of 16/2 to 64/2 and 32/1, cascodes of 32/0.5 to 64/1) and bias drops of 2 to 3 units in a scratch copy of the bias bench. The sum of the two margins stays between 40 and 70 mV at fast in every set, so sizing moves the margin from one device to the other but cannot put both over 100 mV. The requirement of 100 mV holds at slow, where the figure is 122 mV. At fast the bias bench reads the fuse to reference ratio within 0.3% at k = 1, so we leave this open and print the figure at every corner.
 
 ## Native follower on the dump node
 The packet's dump node was first driven by an nfet_03v3_nvt follower with its gate on vth. Its V_GS at 33 uA ran from -0.03 to +0.24 V over the corners, so the dump node sat far from hold and node x moved on every steering change. An amplifier now regulates the follower gate so that the dump node follows vth, with a one-unit keep-alive current.
