@@ -59,7 +59,32 @@ A read raises en, settles for 64 cycles with the park leg selected, then for eac
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the CI run of 2026-12-23 (`.ci/run` on a clean clone, 8 cores), with every block simulated as its schematic netlist and nothing drawn yet. tt is 1.8 V and 27 C, slow is ss, 1.62 V, -40 C with res and cap high, fast is ff, 1.98 V, 125 C with res and cap low.
+
+| Row | Bench | Limit | tt | slow | fast |
+|---|---|---|---|---|---|
+| column_read_tt, column_read (wrong bits of 16) | column | 0 | 0 | 0 | 0 |
+| powerup_decision (wrong decisions, 16 mismatch samples) | powerup | 0 | 0 | 0 | 0 |
+| margin_decision_tt (wrong decisions) | margin | 0 | 0 | | |
+| margin_stretch (stretch, wrong decisions) | stretch | 0 | 0 | 0 | 0 |
+| supply_rejection (count shift) | supply | 3 | 2 | 0 | |
+| fuse_voltage (V) | vfuse | 0.5 | 0.442 | 0.393 | 0.467 |
+| read_current (uA) | current | 250 | 114.8 | | |
+| headroom_slow (mV) | column | at least 100 | | 121.8 | |
+| hold_low (V) | margin | at least 0.75 | 0.868 | 0.954 | 0.791 |
+| hold_high (V) | margin | 1.25 | 1.065 | 1.130 | 1.019 |
+| packet_charge (%) | packet | 0.2 | 0.022 | 0.010 | 0.057 |
+| packet_timing (%) | packet | 0.1 | 0.0025 | 0.0004 | 0.0003 |
+| packet_node_x (mV) | packet | 50 | 0.39 | 0.24 | 9.6 |
+| packet_headroom (mV) | packet | at least 100 | 180 | 165 | 124 |
+| comparator_errors | comparator | 0 | 0 | 0 | 0 |
+| comparator_time (ns) | comparator | 15 | 0.56 | 0.83 | 0.50 |
+| retime_overlap (ns) | comparator | at least 0.1 | 0.48 | 0.51 | 0.32 |
+| dc_ratio (%) | bias | 6 | 3.26 | 2.99 | 3.79 |
+
+Other figures of the same run: V_F at k = 1 is 0.273, 0.295 and 0.253 V (vfuse). The margin read counts 112 and 95 at 0.9 and 1.1 times at tt (thresholds at 102). The idle supply current before a read is 10.5 uA at tt (current). The column bench prints the mirror headroom at every corner: 107 mV at tt and -17 mV at fast, where the mirror masters' cascodes sit at the edge of saturation (see doc/failures.md).
+
+The model rows (margin_decision_model, ratio_accuracy, model_agreement), the controller's logic and flow rows, the drawn sense core and the datasheet are not built yet. They are listed in signoff/pending, so `signoff run` ends in SIGNOFF OPEN.
 
 ## Running
 
@@ -70,7 +95,7 @@ make read     # main job: builds netlists and the controller, reads the column a
 make test     # builds everything, runs the project's tests, then signoff run signoff/cinfuse.toml
 ```
 
-`make read` prints the sixteen bits with their counts and the number of wrong bits against the bench pattern. `.ci/run` installs what it needs and calls `make test`. CI_TIME
+`make read` prints the sixteen bits with their counts and the number of wrong bits against the bench pattern. `.ci/run` installs what it needs and calls `make test`. The CI run of 2026-12-23 took 1158 s (19.3 minutes) of wall time on 8 cores.
 
 ## Documents
 
