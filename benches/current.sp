@@ -6,7 +6,7 @@ cinfuse current bench: supply current of a single power-up read at 1.0
 .control
 set num_threads=1
 set kfuse = ( 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 )
-set judge = ( 1 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 )
+set judge = ( 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 )
 set first = 0
 set last = 0
 set ncount = 32

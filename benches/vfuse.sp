@@ -7,12 +7,13 @@ cinfuse vfuse bench: voltage across the selected fuse up to 10 times R_ref
 set num_threads=1
 * 1, 3 and 10, then a 0.1 fuse followed by a 10 fuse
 set kfuse = ( 1 3 10 0.1 10 1 1 1 1 1 1 1 1 1 1 1 )
-set judge = ( 1 1 1 1 1 0 0 0 0 0 0 0 0 0 0 0 )
+* k = 1 sits on the power-up threshold, so its bit is not judged
+set judge = ( 0 1 1 1 1 0 0 0 0 0 0 0 0 0 0 0 )
 set first = 0
 set last = 4
 set ncount = 32
 set tail = 10
-set saves = ( f0 f1 f2 f3 f4 )
+set saves = ( f0 f1 f2 f3 f4 rm vm#branch )
 source $ROOT/benches/read.ngs
 
 * PEAK OVER THE WHOLE TRANSIENT
@@ -30,6 +31,17 @@ let tfrom = tbusy + 40n*(64 + $free)
 let tto = tbusy + 40n*(64 + $free + 32)
 meas tran vf_v avg v(f0) from=$&tfrom to=$&tto
 echo "vf_v = $&vf_v"
+
+* CURRENT OF AN INTACT FUSE
+* fuse 3 is 0.1 R_ref
+let tfrom = tbusy + 40n*(64 + 3*($free + 32) + $free)
+let tto = tfrom + 40n*32
+meas tran vintact avg v(f3) from=$&tfrom to=$&tto
+meas tran vcopy_avg avg v(rm) from=$&tfrom to=$&tto
+meas tran icopy_avg avg vm#branch from=$&tfrom to=$&tto
+let intact_ua = 1e6*vintact/(0.1*vcopy_avg/(-icopy_avg))
+echo "intact_v = $&vintact"
+echo "intact_ua = $&intact_ua"
 echo "read_errors = $&errors"
 .endc
 .end
