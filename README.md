@@ -84,7 +84,7 @@ Every figure below comes from the CI run of 2026-12-23 (`.ci/run` on a clean clo
 
 Other figures of the same run: V_F at k = 1 is 0.273, 0.295 and 0.253 V (vfuse). The margin read counts 112 and 95 at 0.9 and 1.1 times at tt (thresholds at 102). The idle supply current before a read is 10.5 uA at tt (current). The column bench prints the mirror headroom at every corner: 107 mV at tt and -17 mV at fast, where the mirror masters' cascodes sit at the edge of saturation (see doc/failures.md).
 
-The model rows (margin_decision_model, ratio_accuracy, model_agreement), the controller's logic and flow rows, the drawn sense core and the datasheet are not built yet. They are listed in signoff/pending, so `signoff run` ends in SIGNOFF OPEN.
+The model rows (margin_decision_model, ratio_accuracy, model_agreement), the controller's self-checking bench and flow rows and the drawn sense core are not built yet. They are listed in signoff/pending, so `signoff run` ends in SIGNOFF OPEN.
 
 ## Running
 
@@ -99,6 +99,7 @@ make test     # builds everything, runs the project's tests, then signoff run si
 
 ## Documents
 
+- doc/datasheet.md: block topologies, read timing and electrical characteristics
 - doc/design_review.rst: the review findings, their fixes and the tests that cover them
 - doc/failures.md: design failures met, with cause and fix
 - doc/simulation.md: simulation rate
