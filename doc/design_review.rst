@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it. They worked concrete cases through the plan with the kit's model values and reported only faults they could show. A second reading of the plan and the specification added R-7 and R-8. Each finding below has its fix and the test or run that covers it.
+The plan was reviewed before design work by reviewers who had no part in it. They worked concrete cases through the plan with the kit's model values and reported only faults they could show. A second reading of the plan and the specification added R-7 and R-8. Each finding below has its fix and the test or run that covers it. Figures in the table come from schematic runs of the benches named, with `signoff sim` while designing and `signoff run` in CI.
 
 .. list-table::
    :header-rows: 1

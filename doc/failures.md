@@ -1,6 +1,6 @@
 # Design failures
 
-Each entry is a failure met while designing, with its cause and its fix.
+Each entry is a failure met while designing, with its cause and its fix. The figures come from `signoff sim signoff/cinfuse.toml BENCH --corner C` runs of the schematic netlists, except where an entry names a scratch copy of a bench.
 
 ## Mirror cascode out of saturation at slow
 The first pmirror used 8/2 pfet_01v8_lvt units and a cascode bias drop of one R_ref copy (V_F). In the bias bench at slow the hold copy's cascode kept only 40 mV over V_DSAT with hold at vth, and at tt the master sat at 0.46 V of V_SD. The 8/2 units ran in strong inversion (V_DSAT near 0.3 V), and the cascode's lower V_SG added to the drop. We widened the units to 32/2, which brings V_DSAT to 0.13 to 0.22 V, and cut the bias drop to 3 units, so the masters sit near 0.27 V of V_SD at every corner.
