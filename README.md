@@ -97,6 +97,12 @@ make test     # builds everything, runs the project's tests, then signoff run si
 
 `make read` prints the sixteen bits with their counts and the number of wrong bits against the bench pattern. `.ci/run` installs what it needs and calls `make test`. The CI run of 2026-12-23 took 1158 s (19.3 minutes) of wall time on 8 cores.
 
+## Tests
+
+- tests/test_read_script.py runs three known-answer decks in tests/cases through the read script that every read bench sources: two fuses with counts 13 and 9, a wrong bit that must count as one error, and a read with no busy edge that must print no error count.
+- tests/logic/ctrl_reset_tb.sv is the controller's reset test in Icarus (the logic bench). It counts unknown output bits during and after reset.
+- The worst-of selections written inline in the supply, vfuse, bias and column decks have no known-answer test yet.
+
 ## Documents
 
 - doc/datasheet.md: block topologies, read timing and electrical characteristics
