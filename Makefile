@@ -26,5 +26,5 @@ read: netlists ctrl
 	@grep -E '^(fuse [0-9]|bit_errors)' build/signoff/cinfuse.sim.column/spec/column/tt/run.log
 
 test: netlists ctrl
-	python3 tests/test_read_script.py
+	python3 tests/test_scripts.py
 	signoff run signoff/cinfuse.toml

@@ -70,7 +70,8 @@ foreach r 0 1 2 3 4 5 6 8 9 10 11 12 13 14 15
 end
 
 * RATIO SWEEP
-set worst = 0
+* Each operating point is a new plot, so the errors are kept in variables.
+set n = 0
 foreach k 0.8 0.9 1.0 1.1 1.25
   let rv = $k * $rref
   alter rf7 = rv
@@ -78,11 +79,19 @@ foreach k 0.8 0.9 1.0 1.1 1.25
   let ratio = -i(ehold)/(-i(vipk))
   let err = 100*abs(ratio*$k - 1)
   echo "ratio at k $k is $&ratio"
-  if err > $worst
-    set worst = "$&err"
-  end
+  set err$n = "$&err"
+  let nn = $n + 1
+  set n = "$&nn"
 end
-echo "ratio_error_pct = $worst"
+let err0 = $err0
+let err1 = $err1
+let err2 = $err2
+let err3 = $err3
+let err4 = $err4
+set larger = 1
+set candidates = ( err0 err1 err2 err3 err4 )
+source $ROOT/benches/worst.ngs
+echo "ratio_error_pct = $&worst_value"
 
 * OPERATING POINT AT K = 1
 alter rf7 = $rref

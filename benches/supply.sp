@@ -14,15 +14,15 @@ set tail = 10
 alterparam wave = 0.1
 source $ROOT/benches/read.ngs
 
-let shift = abs(fuse_count1 - fuse_count0)
+let shift_locked = abs(fuse_count1 - fuse_count0)
 let shift_free = abs(fuse_count2 - fuse_count0)
-if shift_free > shift
-  let shift = shift_free
-end
+set larger = 1
+set candidates = ( shift_locked shift_free )
+source $ROOT/benches/worst.ngs
 echo "count_clean = $&fuse_count0"
 echo "count_locked = $&fuse_count1"
 echo "count_free = $&fuse_count2"
-echo "count_shift = $&shift"
+echo "count_shift = $&worst_value"
 echo "hold_min_v = $&hold_lo"
 echo "hold_max_v = $&hold_hi"
 .endc

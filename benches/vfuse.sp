@@ -17,14 +17,13 @@ set saves = ( f0 f1 f2 f3 f4 rm vm#branch )
 source $ROOT/benches/read.ngs
 
 * PEAK OVER THE WHOLE TRANSIENT
-let peak = 0
 foreach n 0 1 2 3 4
-  meas tran vpeak max v(f$n)
-  if vpeak > peak
-    let peak = vpeak
-  end
+  meas tran vpeak$n max v(f$n)
 end
-echo "max_v = $&peak"
+set larger = 1
+set candidates = ( vpeak0 vpeak1 vpeak2 vpeak3 vpeak4 )
+source $ROOT/benches/worst.ngs
+echo "max_v = $&worst_value"
 
 * V_F AT K = 1
 let tfrom = tbusy + 40n*(64 + $free)

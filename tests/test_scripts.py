@@ -1,4 +1,4 @@
-"""Known-answer tests of the read script that every read bench sources."""
+"""Known-answer tests of the read and worst-of scripts that the benches source."""
 import re
 import subprocess
 import sys
@@ -37,9 +37,17 @@ def main():
     if errors(log) is not None or "Error" not in log:
         failed.append("read_no_busy: a read with no busy edge must not print an error count")
 
+    log = run("worst_order.sp")
+    values = {m.group(1): float(m.group(2)) for m in re.finditer(r"^(\w+) = (\S+)$", log, re.M)}
+    expected = {"max_pqr": 0.7, "max_rqp": 0.7, "min_pqr": -0.4, "min_qpr": -0.4, "min_rpq": -0.4}
+    if any(values.get(name) != value for name, value in expected.items()):
+        failed.append("worst_order: largest or smallest depends on the order")
+    if "Error" not in log:
+        failed.append("worst_order: a missing candidate must raise an error")
+
     for line in failed:
         print("FAIL", line)
-    print("read script: %d of 3 cases failed" % len(failed))
+    print("read and worst scripts: %d of 5 checks failed" % len(failed))
     return 1 if failed else 0
 
 

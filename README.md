@@ -81,6 +81,7 @@ Every figure below comes from the CI run of 2026-12-23 (`.ci/run` on a clean clo
 | comparator_time (ns) | comparator | 15 | 0.56 | 0.83 | 0.50 |
 | retime_overlap (ns) | comparator | at least 0.1 | 0.48 | 0.51 | 0.32 |
 | dc_ratio (%) | bias | 6 | 3.26 | 2.99 | 3.79 |
+| logic_reset (unknown output bits, Icarus) | logic | 0 | 0 | | |
 
 Other figures of the same run: V_F at k = 1 is 0.273, 0.295 and 0.253 V (vfuse). The margin read counts 112 and 95 at 0.9 and 1.1 times at tt (thresholds at 102). The idle supply current before a read is 10.5 uA at tt (current). The column bench prints the mirror headroom at every corner: 107 mV at tt and -17 mV at fast, where the mirror masters' cascodes sit at the edge of saturation (see doc/failures.md).
 
@@ -99,9 +100,8 @@ make test     # builds everything, runs the project's tests, then signoff run si
 
 ## Tests
 
-- tests/test_read_script.py runs three known-answer decks in tests/cases through the read script that every read bench sources: two fuses with counts 13 and 9, a wrong bit that must count as one error, and a read with no busy edge that must print no error count.
+- tests/test_scripts.py runs known-answer decks in tests/cases through the read script that every read bench sources (two fuses with counts 13 and 9, a wrong bit that must count as one error, a read with no busy edge that must print no error count) and through the worst-of script (unequal values in several orders, and a missing value that must raise an error).
 - tests/logic/ctrl_reset_tb.sv is the controller's reset test in Icarus (the logic bench). It counts unknown output bits during and after reset.
-- The worst-of selections written inline in the supply, vfuse, bias and column decks have no known-answer test yet.
 
 ## Documents
 
