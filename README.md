@@ -82,10 +82,12 @@ Every figure below comes from the CI run of 2026-12-23 (`.ci/run` on a clean clo
 | retime_overlap (ns) | comparator | at least 0.1 | 0.48 | 0.51 | 0.32 |
 | dc_ratio (%) | bias | 6 | 3.26 | 2.99 | 3.79 |
 | logic_reset (unknown output bits, Icarus) | logic | 0 | 0 | | |
+| hold_low_fast_cold (V, fast at -40 C) | margin | at least 0.75 | | | 0.706 (open) |
+| hold_high_slow_hot (V, slow at 125 C) | margin | 1.25 | | 1.227 | |
 
 Other figures of the same run: V_F at k = 1 is 0.273, 0.295 and 0.253 V (vfuse). The margin read counts 112 and 95 at 0.9 and 1.1 times at tt (thresholds at 102). The idle supply current before a read is 10.5 uA at tt (current). The column bench prints the mirror headroom at every corner: 107 mV at tt and -17 mV at fast, where the mirror masters' cascodes sit at the edge of saturation (see doc/failures.md).
 
-The model rows (margin_decision_model, ratio_accuracy, model_agreement), the controller's self-checking bench and flow rows and the drawn sense core are not built yet. They are listed in signoff/pending, so `signoff run` ends in SIGNOFF OPEN.
+hold_low_fast_cold is not met. At ff with res low and -40 C, vth falls to 0.84 V with R_th and hold dips to 0.706 V while the read still decides correctly (doc/failures.md). The model rows (margin_decision_model, ratio_accuracy, model_agreement), the controller's self-checking bench and flow rows and the drawn sense core are not built yet. All of these are listed in signoff/pending, so `signoff run` ends in SIGNOFF OPEN.
 
 ## Running
 
@@ -96,7 +98,7 @@ make read     # main job: builds netlists and the controller, reads the column a
 make test     # builds everything, runs the project's tests, then signoff run signoff/cinfuse.toml
 ```
 
-`make read` prints the sixteen bits with their counts and the number of wrong bits against the bench pattern. `.ci/run` installs what it needs and calls `make test`. The CI run of 2026-12-23 took 1158 s (19.3 minutes) of wall time on 8 cores.
+`make read` prints the sixteen bits with their counts and the number of wrong bits against the bench pattern. `.ci/run` installs what it needs and calls `make test`. The CI run of 2026-12-23 took 1491 s (24.9 minutes) of wall time on 8 cores.
 
 ## Tests
 
