@@ -28,3 +28,12 @@ read: netlists ctrl
 test: netlists ctrl
 	python3 tests/test_scripts.py
 	signoff run signoff/cinfuse.toml
+
+# PLOTS
+# doc/loop_tt.png is committed; this target makes it again.
+.PHONY: plots
+
+plots: netlists ctrl
+	@mkdir -p build/plots
+	signoff sim signoff/cinfuse.toml plot --corner tt
+	python3 doc/plot_loop.py build/plots/loop_tt.txt doc/loop_tt.png

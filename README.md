@@ -38,6 +38,10 @@ cinfuse is the fuse read path of the trim and configuration bank of automotive p
 
 Leaf blocks are xschem schematics in xschem/. spice/sense_core.spice and spice/cinfuse.spice instantiate them. The sense core (followers, mirror, packet and comparator) is not drawn yet.
 
+![hold, vth and the steered bit](doc/loop_tt.png)
+
+The plot shows the loop at tt while a 0.7 R_ref fuse and then a 1.4 R_ref fuse are read (schematic, `make plots`, which runs the plot bench with `signoff sim` and draws doc/loop_tt.png with doc/plot_loop.py). Hold ramps up with the fuse current and steps down by a packet on every steered bit.
+
 ## Ports
 
 | Port | Direction | Function |
