@@ -21,7 +21,7 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - ff, 1.98 V, 125 C, res low, k = 0.8. V_F falls to 0.230 V, so Vgs tracking alone is 4.6% and the total passes 6%.
      - high
      - V_F = 0.275 V at typical (R_rep = 2.2 R_ref, I_ref = 11 uA). Budgets are worked at each corner's own V_F.
-     - vfuse bench prints V_F at k = 1 at every corner. bias bench prints the DC ratio error from k = 0.8 to 1.25 at every corner. The model's ratio_accuracy row is not built yet and is pending.
+     - vfuse bench prints V_F at k = 1 at every corner. bias bench prints the DC ratio error from k = 0.8 to 1.25 at every corner. The model's ratio_accuracy row and the transistor linearity sweep at fast are not built yet and are listed in signoff/pending.
    * - DR-3 PMOS diode stack headroom
      - ss, 1.62 V, -40 C, res high. A pfet_01v8 diode over each follower leaves it 0.01 to 0.14 V of V_DS, and copies sit 0.35 to 0.8 V apart in V_SD.
      - high
@@ -31,12 +31,12 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - Fast corner, density 0.3 to 0.5. Dumping into vdd moves the steering node by 0.2 to 0.4 V and returns 3 to 10 fC of every packet, and the master sits 0.35 to 0.45 V below the output units.
      - medium
      - Cascoded output units, steering above the cascode into a dump node held at hold's level, make-before-break.
-     - packet bench prints the charge of one packet against 2.5 I_ref T and the step of node x at densities 0.3 and 0.5, at every corner.
+     - packet bench prints the charge of one packet against 2.5 I_ref T and the step of node x at densities 0.3 and 0.5, at every corner (project rows packet_charge, packet_node_x, packet_headroom, and dump_peaking for the dump regulator's stability).
    * - DR-5 packet width follows the decision
      - Slow corner, k = 1 to 1.25. The packet starts when the comparator resolves, so packets come out 1.2 to 2% short depending on the input.
      - medium
      - A kit flip-flop retimes the latch output on the falling clock edge, and the controller counts the retimed bit.
-     - packet bench drives the comparator chain with 1 mV and 100 mV inputs and compares the charge per packet.
+     - packet bench drives the comparator chain with 1 mV and 100 mV inputs and compares the charge per packet (project row packet_timing, at most 0.1%).
    * - DR-6 integrator swing at cap low
      - Fast corner, cap low, vth 0.83 V, k = 1.4. Hold steps 197 mV and reaches 0.63 V, below the packet's compliance and the comparator's range.
      - medium

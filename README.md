@@ -81,6 +81,7 @@ Every figure below comes from the CI run of 2026-12-23 (`.ci/run` on a clean clo
 | packet_timing (%) | packet | 0.1 | 0.0025 | 0.0004 | 0.0003 |
 | packet_node_x (mV) | packet | 50 | 0.39 | 0.24 | 9.6 |
 | packet_headroom (mV) | packet | at least 100 | 180 | 165 | 124 |
+| dump_peaking (dB) | packet | 1 | 0 | 0 | 0 |
 | comparator_errors | comparator | 0 | 0 | 0 | 0 |
 | comparator_time (ns) | comparator | 15 | 0.56 | 0.83 | 0.50 |
 | retime_overlap (ns) | comparator | at least 0.1 | 0.48 | 0.51 | 0.32 |

@@ -17,6 +17,9 @@ The first bias bench used 25 kOhm bench fuses at every corner, and the ratio rea
 ## Bench fuses read as the inverse ratio
 In the first column run every bit came out wrong, with counts near 32 minus the expected value. The bench-model fuse current was written as `v(f)*(-i(vm))/{vcopy*k}`, and the braces were expanded into the expression without parentheses, so the fuse conductance was multiplied by k instead of divided. The expression now names the parameters directly inside parentheses, and a 10 times fuse reads a count of 1 in 32.
 
+## Fuse counts read from the wrong vector
+The first column runs printed counts that did not follow the fuses, and later fuses read 0. The read script stored each fuse's count as a vector named count<n>, which hid the count<n> node of the same name, so every later sample of that bit read a one-point vector. The known-answer test of the script showed it (9 read as 8). The stored counts are now named fuse_count<n>.
+
 ## Hold below the packet's limit at fast
 With C_hold = 5 pF the margin bench at fast let hold fall to 0.686 V while counting, under the 0.75 V from which the packet is held saturated. A decision on the rising edge steers its packet only from the next falling edge, so the next decision sees half of it and two packets can follow each other. C_hold is now 9 pF and the free run 20 cycles, and the margin bench at fast gives 0.791 V.
 
