@@ -51,10 +51,14 @@ rf14 f14 0 25k
 rf15 f15 0 25k
 
 * LOADS
-* hold is held at vth, packet inputs at the packet master's level
-ehold hold 0 vth 0 1
-vipk ipk 0 0.6
-vicn icn 0 0.6
+* hold from a source at vth through 1k, set from the first operating point
+vhold hold_source 0 1.0
+rhold hold_source hold 1k
+* the packet on ipk and icn, dumping, through ammeters; own supply, out of idd
+vipk ipk ipk_load 0
+vicn icn icn_load 0
+vddpk vddpk 0 {vdd}
+xpk ipk_load icn_load vth hold 0 vddpk vddpk 0 dump dump packet
 
 .include $ROOT/build/bench/rref_copy.inc
 
@@ -68,6 +72,18 @@ echo "rref_kohm = $&rk"
 foreach r 0 1 2 3 4 5 6 8 9 10 11 12 13 14 15
   alter rf$r = $rref
 end
+alter rf7 = $rref
+
+* HOLD AT VTH
+* Two passes, less the drop on 1k; vth moves little after the first.
+op
+let vt = v(vth) - 1k*i(vhold)
+alter vhold = vt
+op
+let vt = v(vth) - 1k*i(vhold)
+alter vhold = vt
+let vth_offset = 1e3*abs(v(hold) - v(vth))
+echo "hold_offset_mv = $&vth_offset"
 
 * RATIO SWEEP
 * Each operating point is a new plot, so the errors are kept in variables.
@@ -76,7 +92,7 @@ foreach k 0.8 0.9 1.0 1.1 1.25
   let rv = $k * $rref
   alter rf7 = rv
   op
-  let ratio = -i(ehold)/(-i(vipk))
+  let ratio = i(vhold)/i(vipk)
   let err = 100*abs(ratio*$k - 1)
   echo "ratio at k $k is $&ratio"
   set err$n = "$&err"

@@ -16,9 +16,26 @@ xr3 r3 r4 0 sky130_fd_pr__res_high_po_0p69 L=9.35 mult=1 m=1
 xr4 r4 0 0 sky130_fd_pr__res_high_po_0p69 L=9.35 mult=1 m=1
 rgate vgate vg 10k
 
-* FOLLOWER CURRENTS INTO THE MASTERS
-ifuse dfuse 0 11u
-iref dref 0 11u
+* FOLLOWER COPIES INTO THE MASTERS
+* Each master is fed as on chip, by a follower over a select copy and one
+* R_ref, through an ammeter. Ideal sinks left the masters with no solution
+* below ground, and the operating point failed at some crossings.
+vmf dfuse dfuse_f 0
+xff dfuse_f vg sf 0 sky130_fd_pr__nfet_01v8 L=0.5 W=44 nf=11 m=1
+xsf sf vdd rf0 0 sky130_fd_pr__nfet_01v8 L=0.25 W=6 nf=1 m=1
+xrf0 rf0 rf1 0 sky130_fd_pr__res_high_po_0p69 L=9.35 mult=1 m=1
+xrf1 rf1 rf2 0 sky130_fd_pr__res_high_po_0p69 L=9.35 mult=1 m=1
+xrf2 rf2 rf3 0 sky130_fd_pr__res_high_po_0p69 L=9.35 mult=1 m=1
+xrf3 rf3 rf4 0 sky130_fd_pr__res_high_po_0p69 L=9.35 mult=1 m=1
+xrf4 rf4 0 0 sky130_fd_pr__res_high_po_0p69 L=9.35 mult=1 m=1
+vmr dref dref_f 0
+xfr dref_f vg sr 0 sky130_fd_pr__nfet_01v8 L=0.5 W=44 nf=11 m=1
+xsr sr vdd rr0 0 sky130_fd_pr__nfet_01v8 L=0.25 W=6 nf=1 m=1
+xrr0 rr0 rr1 0 sky130_fd_pr__res_high_po_0p69 L=9.35 mult=1 m=1
+xrr1 rr1 rr2 0 sky130_fd_pr__res_high_po_0p69 L=9.35 mult=1 m=1
+xrr2 rr2 rr3 0 sky130_fd_pr__res_high_po_0p69 L=9.35 mult=1 m=1
+xrr3 rr3 rr4 0 sky130_fd_pr__res_high_po_0p69 L=9.35 mult=1 m=1
+xrr4 rr4 0 0 sky130_fd_pr__res_high_po_0p69 L=9.35 mult=1 m=1
 
 * OUTPUTS HELD AT THEIR OPERATING LEVELS
 vhold hold_source 0 1.0
@@ -35,10 +52,10 @@ xdut vdd 0 vg dfuse dref hold ipk icn vth pmirror
 .control
 set num_threads=1
 op
-let hold_pct = 100*(i(vhold)/11u - 1)
-let ipk_pct = 100*(i(vpk)/11u - 1)
-let icn_pct = 100*(i(vcn)/11u - 1)
-let vth_pct = 100*(i(vvth)/11u - 1)
+let hold_pct = 100*(i(vhold)/i(vmf) - 1)
+let ipk_pct = 100*(i(vpk)/i(vmr) - 1)
+let icn_pct = 100*(i(vcn)/i(vmr) - 1)
+let vth_pct = 100*(i(vvth)/i(vmr) - 1)
 let copy_error_pct = max(abs(hold_pct), max(abs(ipk_pct), max(abs(icn_pct), abs(vth_pct))))
 
 * The loop reads I_fuse against the packet master's copy of I_ref, so a gain
@@ -47,6 +64,10 @@ let ratio_error_pct = abs(100*(i(vhold)/i(vpk) - 1))
 echo "vg_v = $&v(vg)"
 echo "dfuse_v = $&v(dfuse)"
 echo "dref_v = $&v(dref)"
+let ifuse = 1e6*i(vmf)
+let iref = 1e6*i(vmr)
+echo "ifuse_ua = $&ifuse"
+echo "iref_ua = $&iref"
 echo "vcp_v = $&v(xdut.vcp)"
 echo "af_v = $&v(xdut.af)"
 echo "hold_pct = $&hold_pct"

@@ -32,36 +32,62 @@ Vbb5b bb5_mid bb5_low PULSE(0 {-vdd} {tfirst+5*period+tover} {tedge} {tedge} {pe
 Vbb5c bb5_low 0 PULSE(0 {-vdd} {tfirst+7*period+tover} {tedge} {tedge} {period-tedge-tover} {10*period})
 Rbb5 bb5_top bb5 50
 
+* MIRROR COPIES INTO THE PACKETS
+* Each packet takes ipk and icn from copies in a pmirror block whose masters
+* draw I_ref; one block feeds two packets. The ammeters give each packet's
+* own input current for its charge figure.
+ibias vdd vgate {iref}
+xreplica vgate vgate rep 0 sky130_fd_pr__nfet_01v8 L=0.5 W=44 nf=11 m=1
+xselect rep vdd r0 0 sky130_fd_pr__nfet_01v8 L=0.25 W=6 nf=1 m=1
+xr0 r0 r1 0 sky130_fd_pr__res_high_po_0p69 L=9.35 mult=1 m=1
+xr1 r1 r2 0 sky130_fd_pr__res_high_po_0p69 L=9.35 mult=1 m=1
+xr2 r2 r3 0 sky130_fd_pr__res_high_po_0p69 L=9.35 mult=1 m=1
+xr3 r3 r4 0 sky130_fd_pr__res_high_po_0p69 L=9.35 mult=1 m=1
+xr4 r4 0 0 sky130_fd_pr__res_high_po_0p69 L=9.35 mult=1 m=1
+rgate vgate vg 10k
+ifuse_a dfuse_a 0 {iref}
+iref_a dref_a 0 {iref}
+xma vdd vss vg dfuse_a dref_a ipk3m_m ipk5m_m icn3m icn5m pmirror
+ifuse_b dfuse_b 0 {iref}
+iref_b dref_b 0 {iref}
+xmb vdd vss vg dfuse_b dref_b ipk3l_m ipk5l_m icn3l icn5l pmirror
+ifuse_c dfuse_c 0 {iref}
+iref_c dref_c 0 {iref}
+xmc vdd vss vg dfuse_c dref_c ipk3h_m ipk5h_m icn3h icn5h pmirror
+ifuse_d dfuse_d 0 {iref}
+iref_d dref_d 0 {iref}
+xmd vdd vss vg dfuse_d dref_d ipkl_m ipkc_m icnl icnc pmirror
+
 * PACKETS WITH HOLD AT VTH, 0.75 V AND 1.25 V
-* The current sources stand for the PMOS mirror copies of I_ref into ipk and icn.
-Ipk3m vdd ipk3m {iref}
-Icn3m vdd icn3m {iref}
-Vhold3m hold3m 0 {vth_level}
+* hold from a source through 100 ohm, within 3 mV of its level
+Vipk3m ipk3m_m ipk3m 0
+Vhold3m hold3m_s 0 {vth_level}
+Rhold3m hold3m_s hold3m 100
 xd3m ipk3m icn3m vth hold3m b3 bb3 vdd vss dump3m dump3m packet
 
-Ipk5m vdd ipk5m {iref}
-Icn5m vdd icn5m {iref}
-Vhold5m hold5m 0 {vth_level}
+Vipk5m ipk5m_m ipk5m 0
+Vhold5m hold5m_s 0 {vth_level}
+Rhold5m hold5m_s hold5m 100
 xd5m ipk5m icn5m vth hold5m b5 bb5 vdd vss dump5m dump5m packet
 
-Ipk3l vdd ipk3l {iref}
-Icn3l vdd icn3l {iref}
-Vhold3l hold3l 0 0.75
+Vipk3l ipk3l_m ipk3l 0
+Vhold3l hold3l_s 0 0.75
+Rhold3l hold3l_s hold3l 100
 xd3l ipk3l icn3l vth hold3l b3 bb3 vdd vss dump3l dump3l packet
 
-Ipk5l vdd ipk5l {iref}
-Icn5l vdd icn5l {iref}
-Vhold5l hold5l 0 0.75
+Vipk5l ipk5l_m ipk5l 0
+Vhold5l hold5l_s 0 0.75
+Rhold5l hold5l_s hold5l 100
 xd5l ipk5l icn5l vth hold5l b5 bb5 vdd vss dump5l dump5l packet
 
-Ipk3h vdd ipk3h {iref}
-Icn3h vdd icn3h {iref}
-Vhold3h hold3h 0 1.25
+Vipk3h ipk3h_m ipk3h 0
+Vhold3h hold3h_s 0 1.25
+Rhold3h hold3h_s hold3h 100
 xd3h ipk3h icn3h vth hold3h b3 bb3 vdd vss dump3h dump3h packet
 
-Ipk5h vdd ipk5h {iref}
-Icn5h vdd icn5h {iref}
-Vhold5h hold5h 0 1.25
+Vipk5h ipk5h_m ipk5h 0
+Vhold5h hold5h_s 0 1.25
+Rhold5h hold5h_s hold5h 100
 xd5h ipk5h icn5h vth hold5h b5 bb5 vdd vss dump5h dump5h packet
 
 * DUMP REGULATOR WITH ITS LOOP BROKEN
@@ -70,9 +96,9 @@ xd5h ipk5h icn5h vth hold5h b5 bb5 vdd vss dump5h dump5h packet
 * 1 F injects the test signal at the sense input, whose load is one gate.
 * b held low, so the packet dumps. Open loop, a switching packet would slam
 * dumpl to a rail in the transient.
-Ipkl vdd ipkl {iref}
-Icnl vdd icnl {iref}
-Vholdl holdl 0 {vth_level}
+Vipkl ipkl_m ipkl 0
+Vholdl holdl_s 0 {vth_level}
+Rholdl holdl_s holdl 100
 Vthl vthl 0 {vth_level}
 xdl ipkl icnl vthl holdl vss vdd vdd vss dumpl sensel packet
 Lbreak dumpl sensel 1meg
@@ -115,9 +141,9 @@ xlatch sb rb vdd vss q qb sr_latch
 xretime q ck rstb vdd vss bc bbc retime
 * controller input on b
 xcount bc vss vss vdd vdd bcn sky130_fd_sc_hd__inv_1
-Ipkc vdd ipkc {iref}
-Icnc vdd icnc {iref}
-Vholdc holdc 0 {vth_level}
+Vipkc ipkc_m ipkc 0
+Vholdc holdc_s 0 {vth_level}
+Rholdc holdc_s holdc 100
 xdc ipkc icnc vth holdc bc bbc vdd vss dumpc dumpc packet
 
 .control
@@ -135,6 +161,7 @@ end
 save i(vhold3m) i(vhold5m) i(vhold3l) i(vhold5l) i(vhold3h) i(vhold5h)
 save xd3m.x xd5m.x dump3m dumpl sensel
 save i(vholdc) v(bc)
+save i(vipk3m) i(vipk5m) i(vipk3l) i(vipk5l) i(vipk3h) i(vipk5h) i(vipkc)
 * dump regulator, closed loop from vth with the packet dumped
 ac dec 20 100k 10g
 let dump_low = 1e30
@@ -185,7 +212,6 @@ let bandwidth = ac1.bandwidth
 let phase_margin = ac1.phase_margin
 let unity_mhz = ac1.unity_mhz
 let loop_low = ac1.loop_low
-let qpacket = 2.5*iref*period
 
 * charge per packet over 20 whole periods
 let window_start = tfirst + 10.5*period
@@ -193,20 +219,25 @@ let window_stop = window_start + 20*period
 if window_stop > time[length(time) - 1]
   let failed = failed + 1
 end
+* against 2.5 times the packet's own mean input current
 foreach case 3m 5m 3l 5l 3h 5h
   let q{$case} = 1e30
+  let a{$case} = 1e30
   meas tran q{$case} integ i(vhold{$case}) from=$&window_start to=$&window_stop
-  let charge = q{$case}
+  meas tran a{$case} integ i(vipk{$case}) from=$&window_start to=$&window_stop
+  let charge = max(q{$case}, a{$case})
   if charge > 1e29
     let failed = failed + 1
   end
+  let qp{$case} = 2.5*a{$case}/20
 end
-let error3m = 100*(-q3m/6/qpacket - 1)
-let error5m = 100*(-q5m/10/qpacket - 1)
-let error3l = 100*(-q3l/6/qpacket - 1)
-let error5l = 100*(-q5l/10/qpacket - 1)
-let error3h = 100*(-q3h/6/qpacket - 1)
-let error5h = 100*(-q5h/10/qpacket - 1)
+let error3m = 100*(-q3m/6/qp3m - 1)
+let error5m = 100*(-q5m/10/qp5m - 1)
+let error3l = 100*(-q3l/6/qp3l - 1)
+let error5l = 100*(-q5l/10/qp5l - 1)
+let error3h = 100*(-q3h/6/qp3h - 1)
+let error5h = 100*(-q5h/10/qp5h - 1)
+let ipk_copy = 100*(max(a3m, max(a5m, max(a3l, max(a5l, max(a3h, a5h)))))/20/(iref*period) - 1)
 let worst = max(abs(error3m), abs(error5m))
 let worst_low = max(abs(error3l), abs(error5l))
 let worst_high = max(abs(error3h), abs(error5h))
@@ -273,6 +304,12 @@ while bit < 30
   end
   let bit = bit + 2
 end
+let a_chain = 1e30
+meas tran a_chain integ i(vipkc) from=$&chain_start to=$&chain_stop
+if a_chain > 1e29
+  let failed = failed + 1
+end
+let qpacket = 2.5*a_chain/20
 let charge_1mv = 100*(-q_small/5/qpacket - 1)
 let charge_100mv = 100*(-q_large/5/qpacket - 1)
 let timing_shift = abs(charge_1mv - charge_100mv)
@@ -303,6 +340,7 @@ if failed > 0
   let worst_high = 100
   let x_step = 1000
   let headroom = -1000
+  let ipk_copy = 100
   let peaking = 100
   let bandwidth = 0
   let phase_margin = -180
@@ -321,6 +359,7 @@ echo charge_error_hold075_pct = $&worst_low
 echo charge_error_hold125_pct = $&worst_high
 echo x_step_mv = $&x_step
 echo headroom_mv = $&headroom
+echo ipk_copy_pct = $&ipk_copy
 echo dump_peaking_db = $&peaking
 echo dump_bandwidth_mhz = $&bandwidth
 echo dump_phase_margin_deg = $&phase_margin

@@ -68,11 +68,11 @@ proc pin {name layer x y} {
 }
 
 # MIRROR ARRAY
-# The seven 32/2 units share one 30-finger row on a common vdd source.
+# The seven 64/4 units share one 30-finger row on a common vdd source.
 # Each unit owns two finger pairs around its own drain strip, and the
 # pairs are placed mirror-symmetric, so every unit's centroid is on the
 # row centre. Fingers 0 and 29 are the dummies.
-set pitch 2.29
+set pitch 4.29
 set first_strip 2.0
 proc strip_x {j} {
     global pitch first_strip
@@ -88,11 +88,13 @@ set slots [concat $half [lreverse $half]]
 array set gate_net {pb pb af dfuse ah dfuse ar dref ak dref an dref at dref}
 array set output_net {af dfuse ah hold ar dref ak ipk an icn at vth}
 
-device mirror sky130_fd_pr__pfet_01v8_lvt [strip_x 15] 0 w 8 l 2 nf 30 guard 0 topc 0
-set mirror_bottom -3.82
+# 16 um fingers, centred 4 um down so the top stays under the cascodes
+device mirror sky130_fd_pr__pfet_01v8_lvt [strip_x 15] -4 w 16 l 4 nf 30 guard 0 topc 0
+set mirror_bottom -11.82
 set mirror_top 4.18
-set pad_bottom -4.255
-set pad_top -4.025
+set pad_bottom -12.255
+set pad_top -12.025
+set pad_half [expr {$pitch - 0.165}]
 
 # Drain and vdd tracks over the row, joining each unit's two pairs
 array set row_track {ak -3.12 ah -2.02 ar -0.92 vdd 0.18 af 1.28 an 2.38 at 3.48}
@@ -109,11 +111,11 @@ foreach unit {af ah ar ak an at} {
 }
 
 # Gate pads dropped to buses under the row
-array set gate_track {dref -5.0 dfuse -5.8 pb -6.6}
+array set gate_track {dref -13.0 dfuse -13.8 pb -14.6}
 for {set slot 0} {$slot < 14} {incr slot} {
     set x [slot_x $slot]
     set unit [lindex $slots $slot]
-    rect m1 [expr {$x - 2.125}] $pad_bottom [expr {$x + 2.125}] $pad_top
+    rect m1 [expr {$x - $pad_half}] $pad_bottom [expr {$x + $pad_half}] $pad_top
     set y $gate_track($gate_net($unit))
     rect m1 [expr {$x - 0.18}] [expr {$y - 0.13}] [expr {$x + 0.18}] $pad_top
     via1 $x $y
@@ -125,15 +127,20 @@ for {set slot 0} {$slot < 14} {incr slot} {
 # CASCODE ROW
 # Each cascode sits over its own master or copy, so the drain strip of
 # the mirror runs straight up into the cascode source strip.
-set cascode_y 9.36
-set cascode_bottom 5.18
-set cascode_pad_bottom 13.385
-set cascode_pad_top 13.615
-array set output_track {dfuse 6.18 dref 7.38 hold 8.58 ipk 9.78 icn 10.98 vth 12.18}
+# 2 um over the mirror row, room for the well tap between them
+set cascode_bottom [expr {$mirror_top + 2.0}]
+set cascode_y [expr {$cascode_bottom + 8.18}]
+set cascode_pad_bottom [expr {$cascode_y + 8.025}]
+set cascode_pad_top [expr {$cascode_y + 8.255}]
+set vcp_y [expr {$cascode_y + 8.14}]
+array set output_track {}
+foreach net {dfuse dref hold ipk icn vth} offset {1.0 2.2 3.4 4.6 5.8 7.0} {
+    set output_track($net) [expr {$cascode_bottom + $offset}]
+}
 
 for {set slot 0} {$slot < 14} {incr slot} {
     set x [slot_x $slot]
-    device cascode$slot sky130_fd_pr__pfet_01v8_lvt $x $cascode_y w 8 l 0.5 nf 2 guard 0 botc 0
+    device cascode$slot sky130_fd_pr__pfet_01v8_lvt $x $cascode_y w 16 l 0.5 nf 2 guard 0 botc 0
     set unit [lindex $slots $slot]
     if {$unit eq "pb"} continue
     rect m1 [expr {$x - 0.115}] $mirror_top [expr {$x + 0.115}] $cascode_bottom
@@ -174,14 +181,14 @@ pin dref m2 [slot_x 3] $gate_track(dref)
 set vcp_left [expr {[slot_x 1] - 0.625}]
 set vcp_via [expr {[slot_x 12] + 1.6}]
 rect m1 $vcp_left $cascode_pad_bottom [expr {$vcp_via + 0.2}] $cascode_pad_top
-via1 $vcp_via 13.5
-pin vcp m1 [slot_x 6] 13.5
+via1 $vcp_via $vcp_y
+pin vcp m1 [slot_x 6] $vcp_y
 
 # NWELL AND VDD RING
 set ring_left 0.9
-set ring_right 71.8
-set ring_bottom -7.4
-set ring_top 14.3
+set ring_right [expr {[strip_x 30] + 1.1}]
+set ring_bottom -15.4
+set ring_top [expr {$cascode_pad_top + 0.685}]
 rect nwell [expr {$ring_left - 0.5}] [expr {$ring_bottom - 0.5}] [expr {$ring_right + 0.5}] [expr {$ring_top + 0.5}]
 tap_ring $ring_left $ring_bottom $ring_right $ring_top nsd nsc
 pin vdd m1 $ring_left 0
@@ -189,27 +196,31 @@ track m2 [expr {$ring_left - 0.2}] [expr {$ring_right + 0.2}] $row_track(vdd) 0.
 via1 $ring_left $row_track(vdd)
 via1 $ring_right $row_track(vdd)
 
+# Well tap between the rows, on li under the drain links
+set tap_y [expr {($mirror_top + $cascode_bottom) / 2}]
+rect nsd $ring_left [expr {$tap_y - 0.145}] $ring_right [expr {$tap_y + 0.145}]
+rect li $ring_left [expr {$tap_y - 0.085}] $ring_right [expr {$tap_y + 0.085}]
+rect nsc [expr {$ring_left + 0.3}] [expr {$tap_y - 0.085}] [expr {$ring_right - 0.3}] [expr {$tap_y + 0.085}]
+
 # Dummies plated onto the ring
-set gate_0 [expr {[strip_x 0] + 1.145}]
-set gate_29 [expr {[strip_x 29] + 1.145}]
 rect m1 $ring_left $pad_bottom [expr {[strip_x 0] + 0.115}] $mirror_top
-rect m1 $ring_left $pad_bottom [expr {$gate_0 + 0.98}] $pad_top
+rect m1 $ring_left $pad_bottom [expr {[strip_x 0] + $pad_half}] $pad_top
 rect m1 [expr {[strip_x 30] - 0.115}] $pad_bottom $ring_right $mirror_top
-rect m1 [expr {$gate_29 - 0.98}] $pad_bottom $ring_right $pad_top
+rect m1 [expr {[strip_x 29] + 0.165}] $pad_bottom $ring_right $pad_top
 rect m1 $ring_left $cascode_bottom [expr {[slot_x 0] + 0.905}] $cascode_pad_top
 rect m1 [expr {[slot_x 13] - 0.905}] $cascode_bottom $ring_right $cascode_pad_top
 
 # BIAS LEG
 # The follower M14, the select copy M15, its driver, R_c and the R_ref
 # copy share one substrate ring beside the well.
-set leg_left 73.6
-set leg_right 88.1
+set leg_left [expr {$ring_right + 1.8}]
+set leg_right [expr {$ring_right + 16.3}]
 set leg_top 12.8
 tap_ring $leg_left $ring_bottom $leg_right $leg_top psd psc
 pin vss m1 $leg_right 0
 
 # R_c on bars 0 to 2, R_ref copy on bars 3 to 7
-set bank_x 79.1
+set bank_x [expr {$ring_right + 7.3}]
 set bar_pitch 1.17
 device resistors sky130_fd_pr__res_high_po_0p69 $bank_x 0 w 0.69 l 9.35 nx 8 guard 0
 proc bar_x {bar} {
@@ -225,12 +236,13 @@ rect m1 [expr {[bar_x 7] - 0.295}] $ring_bottom [expr {[bar_x 7] + 0.295}] -4.62
 # pb bus into the foot of R_c
 track m2 [expr {$riser(dfuse) - 0.3}] [expr {[bar_x 0] + 0.2}] $gate_track(pb) 0.5
 via1 [bar_x 0] -6.55
+rect m2 [expr {[bar_x 0] - 0.2}] [expr {$gate_track(pb) - 0.25}] [expr {[bar_x 0] + 0.2}] -6.55
 pin pb m2 [slot_x 0] $gate_track(pb)
 
 # Follower and select copy above the bank
-set follower_x 78.9
+set follower_x [expr {$ring_right + 7.1}]
 set follower_y 9.84
-set select_x 84.905
+set select_x [expr {$ring_right + 13.105}]
 set select_y 8.53
 device follower sky130_fd_pr__nfet_01v8 $follower_x $follower_y w 4 l 0.5 nf 11 guard 0 botc 0
 device select sky130_fd_pr__nfet_01v8 $select_x $select_y w 6 l 0.25 nf 1 guard 0 topc 0
@@ -253,11 +265,12 @@ pin vg m1 $follower_x [expr {$follower_y + 2.12}]
 rect m1 [expr {[follower_strip 11] - 0.115}] 10.5 [expr {$select_x - 0.155}] 10.9
 
 # vcp to R_c and the cascode gates
-track m2 72.5 [expr {[follower_strip 10] + 0.3}] $vcp_track 0.6
+set vcp_x [expr {$ring_right + 0.7}]
+track m2 $vcp_x [expr {[follower_strip 10] + 0.3}] $vcp_track 0.6
 via1 [bar_x 2] 6.3
 rect m2 [expr {[bar_x 2] - 0.25}] 6.12 [expr {[bar_x 2] + 0.25}] $vcp_track
-rect m2 72.5 $vcp_track 72.9 13.75
-track m2 [expr {$vcp_via - 0.2}] 72.9 13.5 0.5
+rect m2 $vcp_x $vcp_track [expr {$vcp_x + 0.4}] [expr {$vcp_y + 0.25}]
+track m2 [expr {$vcp_via - 0.2}] [expr {$vcp_x + 0.4}] $vcp_y 0.5
 
 # b0 to the head of the R_ref copy
 via1 [bar_x 3] 6.55
@@ -266,7 +279,7 @@ rect m2 [expr {[bar_x 3] - 0.2}] 6.4 [expr {$select_x + 0.5}] 7.2
 pin b0 m2 [expr {[bar_x 3] + 1}] 6.8
 
 # Select driver, input tied high
-set cell_x 84.8
+set cell_x [expr {$ring_right + 13.0}]
 set cell_y 1.0
 stdcell tap sky130_fd_sc_hd__tapvpwrvgnd_1 $cell_x $cell_y
 set buf_x [expr {$cell_x + 0.46}]

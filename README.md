@@ -26,7 +26,7 @@ cinfuse is the fuse read path of the trim and configuration bank of automotive p
 | follower_pair | two nfet_01v8 source followers, 44/0.5 each, on vg |
 | ref_leg | dummy select and R_ref = 25 kOhm as five 5 kOhm res_high_po units |
 | fuse_column | sixteen 6/0.25 select nfets and the park leg (select and an R_ref copy) |
-| pmirror | pfet_01v8_lvt wide-swing cascode mirror, 32/2 units. Copies of I_fuse to hold and of I_ref to the packet, its cascode bias and vth. |
+| pmirror | pfet_01v8_lvt wide-swing cascode mirror, 64/4 units under 64/0.5 cascodes. Copies of I_fuse to hold and of I_ref to the packet, its cascode bias and vth. |
 | packet | nfet_01v8 master of 2 units and output of 5 units (8/2), cascoded, steered above the cascode to hold or to a dump node regulated to vth. The regulator's sense input is a port, joined to dump in the sense core, so a bench can break the loop there. |
 | hold_caps | C_hold 9 pF and C_th 5 pF (cap_mim_m3_1). R_th is 9 units to vss and 13 to vdd, so vth = I_ref (Ra \|\| Rb) + 0.41 vdd and follows res_high_po a third as much as a plain 3.6 R_ref would |
 | strongarm | StrongARM latch with an nfet_01v8_lvt input pair |

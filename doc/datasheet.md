@@ -12,7 +12,7 @@ The sense core (follower_pair, pmirror, packet, strongarm) is drawn, and every t
 | follower_pair | two nfet_01v8 source followers of 11 fingers of 4/0.5 on vg, one for the selected fuse and one for the reference |
 | ref_leg | dummy select (6/0.25, gate from a kit buffer held high) and R_ref, five 5 kOhm res_high_po units (0.69 um wide) |
 | fuse_column | sixteen nfet_01v8 selects of 6/0.25 from the bit line to f[i], and a park leg (select and R_ref copy) that loads the bit line whenever no fuse is selected |
-| pmirror | pfet_01v8_lvt wide-swing cascode mirror, units of 32/2 under cascodes of 32/0.5. Masters on both follower drains, copies of I_fuse to hold and of I_ref to the packet master, its cascode bias and vth. The cascode gate comes from a third follower, a diode unit and a 3-unit resistor. |
+| pmirror | pfet_01v8_lvt wide-swing cascode mirror, units of 64/4 under cascodes of 64/0.5, with an n-tap strip between the two rows. Masters on both follower drains, copies of I_fuse to hold and of I_ref to the packet master, its cascode bias and vth. The cascode gate comes from a third follower, a diode unit and a 3-unit resistor. |
 | packet | nfet_01v8 master of 2 units and output of 5 units (8/2) under 4/0.5 cascodes. 2/0.15 nfets steer node x to hold (b) or to a dump node, which an amplifier and a native nfet_03v3_nvt follower hold at vth. |
 | hold_caps | C_hold 9.0 pF and C_th 5.1 pF (cap_mim_m3_1). R_th of 9 res_high_po units to vss and 13 to vdd: vth = I_ref (Ra \|\| Rb) + 0.41 vdd, about 1.03 V at tt |
 | strongarm | StrongARM latch, nfet_01v8_lvt input pair 4/0.3, cross-coupled nfet and pfet_01v8_lvt, four precharge pfets |
