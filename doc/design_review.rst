@@ -90,10 +90,20 @@ The plan was reviewed before design work by reviewers who had no part in it. The
    * - Repair d mirror headroom at the crossings
      - Column bench, headroom_mv 97 mV at ss, 1.62 V, -40 C with res and cap low, and -16 mV at ff, 1.62 V, 125 C, on the mirror masters' cascodes.
      - medium
-     - Not mended. The master's V_SG must hold both the unit and its cascode, and nine mirror and cascode sizings in doc/failures.md move the margin from one device to the other. The column reads correctly at every crossing where it ran.
-     - `make crossings` prints headroom_mv at each crossing (doc/crossings.md), and the misses stand in signoff/pending as headroom-crossings. headroom_slow holds 100 mV at slow in CI.
+     - Mended at ss with res and cap low only, as a side effect of the 64/0.5 cascodes of the mirror-ratio repair below (125.6 mV). Not mended at fast and hot: the master's V_SG must hold both the unit and its cascode, and nine mirror and cascode sizings in doc/failures.md move the margin from one device to the other. The column reads correctly at every crossing.
+     - `make crossings` prints headroom_mv at each crossing (doc/crossings.md): -27.8 mV at ff, 1.62 V, 125 C and -64.5 mV at ff with res and cap high, listed in signoff/pending as headroom-crossings. headroom_slow holds 100 mV at slow in CI.
    * - Repair e numbers in two places
      - The controller's settle, free and counted cycles lived in rtl/cinfuse_ctrl.sv and again in the read benches, and the reference unit in the schematics and in a bench copy, so a change to one left the benches on the old value.
      - medium
      - benches/bench_files.py (`make bench-files`) writes build/bench/ctrl_timing.inc from the controller's localparams and build/bench/rref_copy.inc from the ref_leg netlist. Both files say that they are generated, and the benches read only them.
      - tests/test_scripts.py runs the generator on known-answer cases in tests/cases/ and on garbled inputs, which must fail. Every read bench in CI includes the generated files.
+   * - Mirror ratio of the hold and packet copies
+     - core_pmirror bench, 32/2 units under 32/0.5 cascodes. The hold copy (1.0 V) and the packet master's copy (0.65 V) sit at different drain levels, and their ratio is off by 0.35 to 0.38% at the three corners (extracted pmirror), against the 0.3% of the ratio budget.
+     - medium
+     - Units of 64/4 (the same W/L, so the same V_SG and levels, and four times the output resistance) under 64/0.5 cascodes, with an n-tap strip between the rows for the latch-up rule. Three earlier attempts are in doc/failures.md. The block bench now feeds the masters from follower copies, because its ideal sinks lost the operating point at some sizes.
+     - mirror_ratio in signoff/core.toml at the three corners on the extracted pmirror: 0.222% at slow, worst. `make crossings`: met at four crossings, 0.319% at ss with res and cap low (signoff/pending, mirror-ratio-crossings).
+   * - Ideal loads in the bias and packet benches
+     - benches/bias.sp held hold at vth with a VCVS and ipk and icn at 0.6 V with ideal sources; benches/packet.sp fed every packet from ideal current sources and held hold with sources of no impedance. Neither block saw its real neighbour.
+     - low
+     - bias.sp loads ipk and icn with the packet block (dumping) through ammeters and holds hold from a source set to vth through 1 kOhm. packet.sp feeds its eight packets from four pmirror blocks whose masters each draw I_ref from a bench current sink, holds hold through 100 Ohm, and takes each charge against the packet's own measured input current.
+     - dc_ratio (bias) and the packet rows (packet_charge, packet_timing, packet_node_x, packet_headroom, dump_peaking, dump_stability) at every corner in CI, and at the five crossings (doc/crossings.md).
