@@ -8,6 +8,15 @@ NETLISTS := $(patsubst xschem/%.sch,build/netlist/%.spice,$(SCHEMATICS))
 
 all: netlists
 
+# ONE LOGGED BENCH RUN
+# $(call logged_sim,CONFIG,BENCH,OPTIONS,FOLDER) runs one bench alone into FOLDER, with
+# FOLDER.log and FOLDER.time beside it. signoff exits 1 on a missed row as well as on a
+# void run, so the exit code is logged and judged later from the log.
+logged_sim = @echo "signoff sim $2 $3"; \
+  /usr/bin/time -f '%e s wall, %U s user' -o $4.time \
+  signoff sim $1 $2 $3 -j 1 --out $4 > $4.log 2>&1; \
+  echo "exit $$?" >> $4.log
+
 include $(wildcard mk/*.mk)
 
 # NETLISTS

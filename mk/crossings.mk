@@ -44,11 +44,5 @@ crossing-figures:
 	! grep -q '^FAILED' $(CROSSINGS_DIR)/figures.txt
 
 # ONE BENCH AT ONE CROSSING
-# signoff exits 1 on a missed row as well as on a void run, so the exit code is logged and
-# judged later from the printed rows.
 $(CROSSING_RUNS:%=crossing-%): crossing-%:
-	@echo "signoff sim $(call crossing_bench,$*) $(CROSSING_$(call crossing_point,$*))"
-	@/usr/bin/time -f '%e s wall, %U s user' -o $(CROSSINGS_DIR)/$*.time \
-	  signoff sim $(call crossing_config,$*) $(call crossing_bench,$*) $(CROSSING_$(call crossing_point,$*)) \
-	  -j 1 --out $(CROSSINGS_DIR)/$* > $(CROSSINGS_DIR)/$*.log 2>&1; \
-	  echo "exit $$?" >> $(CROSSINGS_DIR)/$*.log
+	$(call logged_sim,$(call crossing_config,$*),$(call crossing_bench,$*),$(CROSSING_$(call crossing_point,$*)),$(CROSSINGS_DIR)/$*)

@@ -18,13 +18,8 @@ linearity-figures:
 	python3 model/linearity_figures.py $(LINEARITY_DIR) $(LINEARITY_RUNS)
 
 # ONE RUN
-# signoff exits 1 on a void run, so the exit code is logged and judged with the figures.
 $(LINEARITY_RUNS:%=linearity-%): linearity-%:
-	@echo "signoff sim $(word 1,$(subst ., ,$*)) --corner $(word 2,$(subst ., ,$*))"
-	@/usr/bin/time -f '%e s wall, %U s user' -o $(LINEARITY_DIR)/$*.time \
-	  signoff sim benches/linearity.toml $(word 1,$(subst ., ,$*)) --corner $(word 2,$(subst ., ,$*)) \
-	  -j 1 --out $(LINEARITY_DIR)/$* > $(LINEARITY_DIR)/$*.log 2>&1; \
-	  echo "exit $$?" >> $(LINEARITY_DIR)/$*.log
+	$(call logged_sim,benches/linearity.toml,$(word 1,$(subst ., ,$*)),--corner $(word 2,$(subst ., ,$*)),$(LINEARITY_DIR)/$*)
 
 # COUNT PLOT
 # Draws the committed doc/count_k.png again from the last collected figures.

@@ -287,6 +287,17 @@ module ctrl_tb;
         loop.ratio[15] = 0.6;
     end
 
+    // Fuses 0 to 5 count the threshold, one below it twice, the threshold again,
+    // none and every cycle. The thresholds are typed, not taken from the design.
+    task automatic force_threshold_counts(input int threshold, input int length);
+        forced_ones[0] = threshold;
+        forced_ones[1] = threshold - 1;
+        forced_ones[2] = threshold - 1;
+        forced_ones[3] = threshold;
+        forced_ones[4] = 0;
+        forced_ones[5] = length;
+    endtask
+
     // SEQUENCE
     initial begin
         for (int i = 0; i < 16; i++)
@@ -314,20 +325,9 @@ module ctrl_tb;
         read(POWERUP, COLUMN, 9);
 
         // counts at and below each threshold in both orders, and the ends of the range
-        forced_ones[0] = 13;
-        forced_ones[1] = 12;
-        forced_ones[2] = 12;
-        forced_ones[3] = 13;
-        forced_ones[4] = 0;
-        forced_ones[5] = 32;
+        force_threshold_counts(13, 32);
         read(POWERUP, COLUMN, 5, .force_bits(1'b1));
-
-        forced_ones[0] = 102;
-        forced_ones[1] = 101;
-        forced_ones[2] = 101;
-        forced_ones[3] = 102;
-        forced_ones[4] = 0;
-        forced_ones[5] = 256;
+        force_threshold_counts(102, 256);
         read(MARGIN, COLUMN, 5, .force_bits(1'b1));
 
         forced_ones[11] = 12;
