@@ -21,7 +21,7 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - ff, 1.98 V, 125 C, res low, k = 0.8. V_F falls to 0.230 V, so Vgs tracking alone is 4.6% and the total passes 6%.
      - high
      - V_F = 0.275 V at typical (R_rep = 2.2 R_ref, I_ref = 11 uA). Budgets are worked at each corner's own V_F.
-     - vfuse bench prints V_F at k = 1 at every corner. bias bench prints the DC ratio error from k = 0.8 to 1.25 at every corner (dc_ratio, 4.0% at fast in CI, extracted core). The model's ratio_accuracy row gives 4.05% at fast in CI, and `make linearity` reads the transistors at fast from k = 0.5 to 2 beside the model (doc/linearity.md).
+     - vfuse bench prints V_F at k = 1 at every corner. bias bench prints the DC ratio error from k = 0.8 to 1.25 at every corner (dc_ratio, 3.9% at fast in CI, extracted core). The model's ratio_accuracy row gives 3.96% at fast in CI, and `make linearity` reads the transistors at fast from k = 0.5 to 2 beside the model (doc/linearity.md).
    * - DR-3 PMOS diode stack headroom
      - ss, 1.62 V, -40 C, res high. A pfet_01v8 diode over each follower leaves it 0.01 to 0.14 V of V_DS, and copies sit 0.35 to 0.8 V apart in V_SD.
      - high
@@ -51,7 +51,7 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - Fast corner, k = 1.25. Vgs tracking already puts the fuse current 3 to 4% high, and leakage of the 15 unselected selects would add more, but a model without these terms still reports about 4% and ratio_accuracy passes.
      - medium
      - The model takes its I_fuse / I_ref curve from its own DC run of the joined replica, followers, full 16-cell column with its unselected cells, reference leg, mirror and packet at each corner over k = 0.8 to 1.25.
-     - ratio_accuracy (model.ratio_error_pct, at most 6%) at every corner in CI: 3.27, 2.73 and 4.05% at tt, slow and fast, from the model bench's DC run on the extracted core. The bias bench's dc_ratio gives 3.32, 2.87 and 4.03% on the same netlists.
+     - ratio_accuracy (model.ratio_error_pct, at most 6%) at every corner in CI: 3.13, 2.64 and 3.96% at tt, slow and fast, from the model bench's DC run on the extracted core. The bias bench's dc_ratio gives 3.12, 2.64 and 3.91% on the same netlists.
    * - DR-9 open fuse ahead of an intact one
      - Fast corner, a 1000 R_ref fuse read right before a 0.7 R_ref fuse. bl floats up to about 0.55 V on the open fuse, and the next fuse, selected in the same cycle, peaks at 0.56 V.
      - high
@@ -66,7 +66,7 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - The locked rows need about 27,000 clock cycles, 162 CPU-minutes at the first circuit's rate and about 200 with the extracted core.
      - high
      - The budget is 200 CPU-minutes in all. The count pins change once a fuse, the settle is 39 cycles, the supply ramp and reset are shorter, and the read benches run at reltol 3e-3, vntol 10 uV and abstol 10 pA. The supply waves start after the run unless the supply bench raises them, and the select drivers are buf_1 (doc/simulation.md).
-     - the README gives the last CI runs: 166.4 and 177.2 CPU-minutes of user time and 29.7 and 30.3 minutes of wall time on 8 cores, with the model, agreement, logic and flow benches and all four faults. The first CI run on the extracted core, before the supply-wave change, took 197 CPU-minutes.
+     - the README gives the last CI runs: 164.9 and 181.0 CPU-minutes of user time and 27.7 and 30.1 minutes of wall time on 8 cores, with the model, agreement, logic and flow benches and all four faults. The packet bench, now fed from four pmirror blocks, takes about 6 CPU-minutes more than before. The first CI run on the extracted core, before the supply-wave change, took 197 CPU-minutes.
    * - DR-12 packet-units fault on a drawn packet
      - A patch on the packet schematic changes nothing once every bench simulates the extracted packet, which keeps its 5 output units, so margin_errors stays 0 and the fault is not caught.
      - medium
@@ -86,7 +86,7 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - ff, 1.98 V, -40 C, res low. vth = I_ref R_th follows the absolute res_high_po value down to 0.84 V, and hold dipped to 0.706 V in the margin bench (extracted core).
      - medium
      - R_th split into 9 units to vss and 13 to vdd, so vth = I_ref (Ra || Rb) + 0.41 vdd and the resistor corner moves it a third as much. Two other attempts (a larger C_hold with a longer free run) are in doc/failures.md.
-     - hold_low_fast_cold and hold_high_slow_hot in CI: 0.925 V and 1.076 V in `signoff sim` runs of the margin bench (extracted core). supply_rejection at tt and slow holds the new path from vdd to vth (count shift 1 and 2, against 3). `make crossings` runs the margin bench at the five crossings (doc/crossings.md).
+     - hold_low_fast_cold and hold_high_slow_hot in CI: 0.925 V and 1.076 V in `signoff sim` runs of the margin bench (extracted core). supply_rejection at tt and slow holds the new path from vdd to vth (count shift 0 and 2 in the last CI run, against 3). `make crossings` runs the margin bench at the five crossings (doc/crossings.md).
    * - Repair d mirror headroom at the crossings
      - Column bench, headroom_mv 97 mV at ss, 1.62 V, -40 C with res and cap low, and -16 mV at ff, 1.62 V, 125 C, on the mirror masters' cascodes.
      - medium

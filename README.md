@@ -36,12 +36,12 @@ cinfuse is the fuse read path of the trim and configuration bank of automotive p
 | sel_driver | kit buf_1 cells between the controller's bridges and every analog gate |
 | controller | rtl/cinfuse_ctrl.sv, run in ngspice through d_cosim and Icarus |
 
-Leaf blocks are xschem schematics in xschem/. spice/sense_core.spice and spice/cinfuse.spice instantiate them. The sense core (follower_pair, pmirror, packet and strongarm) is drawn by one Magic Tcl script a block in layout/, with the kit's device generators and straight metal. Matched devices sit in common centroid with dummies at the ends: the follower fingers interdigitated, the mirror's seven L = 2 units in one array under a matching cascode row, the packet's 2 master and 5 output units in one row (O O M O M O O) under their cascodes, and the StrongARM's input pair and latch pairs cross-coupled. `make layout` writes build/layout/BLOCK.gds, and every bench simulates the extracted netlist (capacitance only) of these four blocks. The rest stays schematic, with estimated wire loads on the nets between blocks.
+Leaf blocks are xschem schematics in xschem/. spice/sense_core.spice and spice/cinfuse.spice instantiate them. The sense core (follower_pair, pmirror, packet and strongarm) is drawn by one Magic Tcl script a block in layout/, with the kit's device generators and straight metal. Matched devices sit in common centroid with dummies at the ends: the follower fingers interdigitated, the mirror's seven L = 4 units in one array under a matching cascode row, the packet's 2 master and 5 output units in one row (O O M O M O O) under their cascodes, and the StrongARM's input pair and latch pairs cross-coupled. `make layout` writes build/layout/BLOCK.gds, and every bench simulates the extracted netlist (capacitance only) of these four blocks. The rest stays schematic, with estimated wire loads on the nets between blocks.
 
 | Block | Area | Wiring capacitance |
 |---|---|---|
 | follower_pair | 182 um2 | 47 fF |
-| pmirror | 1997 um2 | 418 fF |
+| pmirror | 5874 um2 | 1010 fF |
 | packet | 1158 um2 | 97 fF |
 | strongarm | 159 um2 | 39 fF |
 
@@ -72,7 +72,7 @@ A read raises en and settles for 39 cycles with the park leg selected. Each fuse
 
 ## Results
 
-Every figure below comes from the CI run of 2026-12-23 at commit fc71115 (`.ci/run` on a clean clone with an empty HOME, 8 cores). The sense core (follower_pair, pmirror, packet, strongarm) is simulated from its extracted layout with capacitance only, and every other block from its schematic, with estimated wire loads on the nets between blocks. The model rows come from the behavioural model, fitted at each corner to its own block runs on the same netlists. tt is 1.8 V and 27 C, slow is ss, 1.62 V, -40 C with res and cap high, fast is ff, 1.98 V, 125 C with res and cap low. `signoff run signoff/cinfuse.toml` ends in SIGNOFF PASS, with every row met and its three planted faults caught.
+Every figure below comes from the CI run of 2026-12-24 at commit 2524ca5 (`.ci/run` on a clean clone with an empty HOME, 8 cores). The sense core (follower_pair, pmirror, packet, strongarm) is simulated from its extracted layout with capacitance only, and every other block from its schematic, with estimated wire loads on the nets between blocks. The model rows come from the behavioural model, fitted at each corner to its own block runs on the same netlists. tt is 1.8 V and 27 C, slow is ss, 1.62 V, -40 C with res and cap high, fast is ff, 1.98 V, 125 C with res and cap low. `signoff run signoff/cinfuse.toml` ends in SIGNOFF PASS, with every row met and its three planted faults caught.
 
 | Row | Bench | Limit | tt | slow | fast |
 |---|---|---|---|---|---|
@@ -80,11 +80,11 @@ Every figure below comes from the CI run of 2026-12-23 at commit fc71115 (`.ci/r
 | powerup_decision (wrong decisions, 16 mismatch samples) | powerup | 0 | 0 | 0 | 0 |
 | margin_decision_tt (wrong decisions) | margin | 0 | 0 | | |
 | margin_decision_model (wrong decisions of 200 model parts) | model | 0 | 0 | 0 | 0 |
-| ratio_accuracy (%, model, 0.8 to 1.25) | model | 6 | 3.27 | 2.73 | 4.05 |
-| model_agreement (counts, model against transistors) | agreement | 4 | 2 | | |
-| supply_rejection (count shift) | supply | 3 | 1 | 2 | |
-| fuse_voltage (V) | vfuse | 0.5 | 0.363 | 0.375 | 0.362 |
-| read_current (uA) | current | 250 | 128.5 | | |
+| ratio_accuracy (%, model, 0.8 to 1.25) | model | 6 | 3.13 | 2.64 | 3.96 |
+| model_agreement (counts, model against transistors) | agreement | 4 | 0 | | |
+| supply_rejection (count shift) | supply | 3 | 0 | 2 | |
+| fuse_voltage (V) | vfuse | 0.5 | 0.362 | 0.374 | 0.383 |
+| read_current (uA) | current | 250 | 127.4 | | |
 | dump_stability (degrees of phase margin) | packet | at least 60 | 76.7 | 79.2 | 73.8 |
 | logic_bench (failed checks, Icarus) | logic | 0 | 0 | | |
 | logic_reset (unknown output bits, Icarus) | logic | 0 | 0 | | |
@@ -92,37 +92,35 @@ Every figure below comes from the CI run of 2026-12-23 at commit fc71115 (`.ci/r
 | flow_hold_slack (ns, worst of the flow's slow and fast) | flow | at least 0 | 0.166 | | |
 | flow_violations (routing DRC and antenna) | flow | 0 | 0 | | |
 | margin_stretch (stretch, wrong decisions at 0.95 and 1.05) | stretch | 0 | 0 | 0 | 0 |
-| headroom_slow (mV) | column | at least 100 | | 124.9 | |
-| hold_low (V) | margin | at least 0.75 | 0.897 | 0.873 | 0.950 |
-| hold_high (V) | margin | 1.25 | 1.119 | 1.046 | 1.177 |
-| packet_charge (%) | packet | 0.2 | 0.024 | 0.008 | 0.059 |
-| packet_timing (%) | packet | 0.1 | 0.0001 | 0.0005 | 0.0015 |
-| packet_node_x (mV) | packet | 50 | 0.38 | 0.24 | 9.6 |
-| packet_headroom (mV) | packet | at least 100 | 180 | 166 | 124 |
+| headroom_slow (mV) | column | at least 100 | | 157.7 | |
+| hold_low (V) | margin | at least 0.75 | 0.898 | 0.872 | 0.949 |
+| hold_high (V) | margin | 1.25 | 1.120 | 1.047 | 1.175 |
+| packet_charge (%) | packet | 0.2 | 0.024 | 0.009 | 0.057 |
+| packet_timing (%) | packet | 0.1 | 0.0001 | 0.0009 | 0.0002 |
+| packet_node_x (mV) | packet | 50 | 0.80 | 0.07 | 11.8 |
+| packet_headroom (mV) | packet | at least 100 | 180 | 166 | 126 |
 | dump_peaking (dB) | packet | 1 | 0 | 0 | 0 |
 | comparator_errors | comparator | 0 | 0 | 0 | 0 |
 | comparator_time (ns) | comparator | 15 | 0.76 | 1.24 | 0.64 |
 | retime_overlap (ns) | comparator | at least 0.1 | 0.49 | 0.52 | 0.32 |
-| dc_ratio (%) | bias | 6 | 3.32 | 2.87 | 4.03 |
+| dc_ratio (%) | bias | 6 | 3.12 | 2.64 | 3.91 |
 | hold_low_fast_cold (V, fast at -40 C) | margin | at least 0.75 | | | 0.926 |
 | hold_high_slow_hot (V, slow at 125 C) | margin | 1.25 | | 1.076 | |
 
-The drawn blocks also have a row each in signoff/core.toml, judged on the extracted block alone after drc, lvs and pex. That run ends in SIGNOFF OPEN, because mirror_ratio misses its limit.
+The drawn blocks also have a row each in signoff/core.toml, judged on the extracted block alone after drc, lvs and pex. That run ends in SIGNOFF PASS, with every row met and the layout fault caught by lvs.
 
 | Row | Bench | Limit | tt | slow | fast |
 |---|---|---|---|---|---|
 | follower_offset (mV, 3 sigma of 16 samples) | core_follower_pair | 3 | 1.94 | | |
-| mirror_ratio (%) | core_pmirror | 0.3 | 0.347 | 0.380 (open) | 0.346 |
+| mirror_ratio (%) | core_pmirror | 0.3 | 0.181 | 0.222 | 0.162 |
 | packet_charge_alone (%) | core_packet | 0.2 | 0.024 | 0.008 | 0.061 |
 | decision_1mv (ns) | core_strongarm | 15 | 0.80 | 1.34 | 0.70 |
 
-Other figures of the same run: V_F at k = 1 is 0.273, 0.294 and 0.254 V (vfuse). The margin read counts 112 and 95 at 0.9 and 1.1 at tt, and 112 and 94 at slow and fast. The idle supply current before a read is 29.0 uA at tt, 16 uA of it in the vth divider (current). The model's fitted packet is 2.509, 2.507 and 2.516 I_ref, and the ratio sigma from its mismatch samples is 2.4, 3.0 and 2.0%.
+Other figures of the same run: V_F at k = 1 is 0.273, 0.294 and 0.254 V (vfuse). The margin read counts 112 and 94 at 0.9 and 1.1 at tt, 113 and 94 at slow, and 112 and 95 at fast. The idle supply current before a read is 30.1 uA at tt, 16 uA of it in the vth divider (current). The model's fitted packet is 2.504, 2.504 and 2.509 I_ref, and the ratio sigma from its mismatch samples is 1.69, 2.11 and 1.36%. The column's headroom at fast, printed only, is -28.4 mV on the mirror masters' cascodes.
 
 Open items, all listed in signoff/pending with their reasons:
-- mirror_ratio, the hold copy against the packet master's copy, is 0.35 to 0.38% against the project's 0.3%. Three recorded attempts are in doc/failures.md, and the DC ratio of the whole bias core (dc_ratio) holds its 6% with this error in it.
-- At the range crossings outside CI the column's mirror headroom misses 100 mV at three crossings, and mirror_ratio at four (doc/crossings.md).
-- The bias and packet benches hold some block inputs and outputs with ideal sources.
-- The model's margin pass is narrow. Its worst part of 200 counts within one count of the threshold.
+- At the range crossings outside CI the column's mirror headroom misses 100 mV at the two fast and hot crossings, and mirror_ratio at ss with res and cap low, 0.319% (doc/crossings.md).
+- The model's ratio sigma from mismatch is above the plan's 1.6% at tt and slow. Its worst part of 200 still counts 3 or more from the threshold.
 
 ## Running
 
@@ -140,7 +138,7 @@ make test     # builds everything, runs the project's tests, then signoff run on
 - `make linearity` runs margin reads at fast from k = 0.5 to 2 beside the model's curves (doc/linearity.md), and `make linearity-plot` redraws doc/count_k.png.
 - `make plots` redraws doc/loop_tt.png.
 
-The last CI run, at commit 0cf8919 (docs and an outside-CI script changed since fc71115, with the same figures), took 29.7 minutes of wall time (1783 s inside `.ci/run`) and 166.4 CPU-minutes of user time (2.0 of system time) on 8 cores, against a budget of 200 CPU-minutes, so a 2-core machine needs about 85 minutes. The run at fc71115 took 30.3 minutes and 177.2 CPU-minutes. Nothing else simulated on the machine during either run.
+The last CI run, at commit 2524ca5, took 27.7 minutes of wall time (1662 s inside `.ci/run`) and 164.9 CPU-minutes of user time (1.9 of system time) on 8 cores, against a budget of 200 CPU-minutes, so a 2-core machine needs about 85 minutes. The run before it, at 2904c6f with the same circuits and benches, took 30.1 minutes and 181.0 CPU-minutes, so the figure moves by about a tenth from run to run. Nothing else simulated on the machine during either run.
 
 ## Tests
 

@@ -2,7 +2,7 @@
 
 cinfuse reads a column of sixteen OTP fuses in SKY130 at 1.8 V by charge balancing against a res_high_po reference. The selected fuse and the reference each sit under a source follower whose gate comes from a replica bias, so both see V_F (0.275 V at typical). A PMOS mirror copies the fuse current onto a hold capacitor, and on each clock where the comparator finds hold above vth a packet of 2.5 times the reference current is taken from hold for exactly one period. The controller counts those packets. A count below the threshold reads as blown (bit 1).
 
-The sense core (follower_pair, pmirror, packet, strongarm) is drawn, and every transistor figure here comes from its extracted layout (capacitance only) with the other blocks as schematics. The electrical figures come from the CI run of 2026-12-23 at commit fc71115 (`.ci/run`, `signoff run signoff/cinfuse.toml`), and each table says which bench made them. Model figures come from the behavioural model, fitted at each corner to its own block runs in that CI run.
+The sense core (follower_pair, pmirror, packet, strongarm) is drawn, and every transistor figure here comes from its extracted layout (capacitance only) with the other blocks as schematics. The electrical figures come from the CI run of 2026-12-24 at commit 2524ca5 (`.ci/run`, `signoff run signoff/cinfuse.toml`), and each table says which bench made them. Model figures come from the behavioural model, fitted at each corner to its own block runs in that CI run.
 
 ## Blocks
 
@@ -39,36 +39,36 @@ tt is 1.8 V and 27 C, slow is ss, 1.62 V, -40 C with res and cap high, and fast 
 
 | Parameter | Condition | Bench | tt | slow | fast |
 |---|---|---|---|---|---|
-| read supply current | reference-value fuse, single power-up read | current | 128.5 uA | | |
-| idle supply current | after reset, before start | current | 29.0 uA | | |
+| read supply current | reference-value fuse, single power-up read | current | 127.4 uA | | |
+| idle supply current | after reset, before start | current | 30.1 uA | | |
 | fuse voltage V_F | k = 1 | vfuse | 0.273 V | 0.294 V | 0.254 V |
-| highest fuse voltage | fuses up to 10 R_ref, whole read | vfuse | 0.363 V | 0.375 V | 0.362 V |
-| open-fuse voltage | 1000 R_ref fuse while it is selected | vfuse | 0.486 V | 0.471 V | 0.514 V |
+| highest fuse voltage | fuses up to 10 R_ref, whole read | vfuse | 0.362 V | 0.374 V | 0.383 V |
+| open-fuse voltage | 1000 R_ref fuse while it is selected | vfuse | 0.486 V | 0.473 V | 0.514 V |
 | intact-fuse read current | k = 0.7, the intact read point | bias | 15.06 uA | 15.00 uA | 15.09 uA |
 | voltage across that fuse | k = 0.7 | bias | 0.260 V | 0.282 V | 0.239 V |
-| read current of a near-short fuse | k = 0.01 | bias | 151.3 uA | 152.0 uA | 140.0 uA |
-| voltage across that fuse | k = 0.01 | bias | 0.037 V | 0.041 V | 0.032 V |
-| margin count | k = 0.9 and 1.1 | margin | 112, 95 | 112, 94 | 112, 94 |
-| hold range, margin read | k = 0.9 and 1.1 | margin | 0.897 to 1.119 V | 0.873 to 1.046 V | 0.950 to 1.177 V |
-| supply square wave count shift | 100 mV p-p, 2 ns edges | supply | 1 | 2 | |
-| DC ratio error | 0.8 to 1.25 R_ref | bias | 3.3% | 2.9% | 4.0% |
+| read current of a near-short fuse | k = 0.01 | bias | 200.9 uA | 190.8 uA | 185.4 uA |
+| voltage across that fuse | k = 0.01 | bias | 0.050 V | 0.051 V | 0.042 V |
+| margin count | k = 0.9 and 1.1 | margin | 112, 94 | 113, 94 | 112, 95 |
+| hold range, margin read | k = 0.9 and 1.1 | margin | 0.898 to 1.120 V | 0.872 to 1.047 V | 0.949 to 1.175 V |
+| supply square wave count shift | 100 mV p-p, 2 ns edges | supply | 0 | 2 | |
+| DC ratio error | 0.8 to 1.25 R_ref | bias | 3.1% | 2.6% | 3.9% |
 | comparator decision time | 1 mV | comparator | 0.76 ns | 1.24 ns | 0.64 ns |
 | dump regulator phase margin | loop broken at the sense port | packet | 76.7 degrees | 79.2 degrees | 73.8 degrees |
 
-The fuse current is V_F / R_fuse, about 11 uA at the reference value. Below the reference the follower's V_GS rises with the current, so a near-short fuse draws about 14 I_ref rather than 100 I_ref, and the voltage across it stays small.
+The fuse current is V_F / R_fuse, about 11 uA at the reference value. Below the reference the follower's V_GS rises with the current, so a near-short fuse draws about 18 I_ref rather than 100 I_ref, and the voltage across it stays small.
 
 ## Model figures
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
 | wrong margin decisions of 200 fixed-seed parts | 0 | 0 | 0 |
-| worst ratio error, k = 0.8 to 1.25 | 3.27% | 2.73% | 4.05% |
-| packet, in reference currents | 2.509 | 2.507 | 2.516 |
-| ratio sigma from mismatch | 2.4% | 3.0% | 2.0% |
-| comparator and vth offset sigma | 11.4 mV | 11.5 mV | 11.3 mV |
-| vth noise, from .noise | 91 uV | 84 uV | 102 uV |
+| worst ratio error, k = 0.8 to 1.25 | 3.13% | 2.64% | 3.96% |
+| packet, in reference currents | 2.504 | 2.504 | 2.509 |
+| ratio sigma from mismatch | 1.69% | 2.11% | 1.36% |
+| comparator and vth offset sigma | 10.2 mV | 9.7 mV | 10.7 mV |
+| vth noise, from .noise | 83 uV | 78 uV | 92 uV |
 
-The model and the transistors count 112 and 112 at k = 0.9, 93 and 95 at 1.1, and 102 and 102 at 1.0, at tt (agreement bench). The noise is an estimate from .noise of the bias core, because ngspice has no periodic noise analysis.
+The model and the transistors count 112 and 112 at k = 0.9, 94 and 94 at 1.1, and 102 and 102 at 1.0, at tt (agreement bench). The noise is an estimate from .noise of the bias core, because ngspice has no periodic noise analysis.
 
 ## Curves
 

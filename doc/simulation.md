@@ -13,3 +13,14 @@ We measured these steps on that run, each in a scratch copy:
 The counts and hold levels were unchanged by the wave change. The other two moved the 0.7 R_ref count by one in one of the steps and not in the sum, which is within the read's resolution. A shorter settle of 20 cycles saved only 2% and was not taken. Cutting the tail to 2 cycles lost the last data sample.
 
 The 48 mismatch runs of the powerup bench are still the largest part of CI, followed by the margin, stretch and supply benches, which read 256-cycle margin reads.
+
+With the 64/4 mirror the same run took 94 s. ngspice's rusage gave 23 329 accepted and 4 840 rejected timepoints, 3.9 iterations each, and 62 s of the 88 s of analysis in device loads. The ramp and reset before start took 7 s of it. In scratch copies we tried three more tolerances, and none was taken:
+
+| Option added | CPU time (s) | counts at 1.4 and 0.7 R_ref |
+|---|---|---|
+| none | 94 | 9, 17 |
+| trtol=10 | 102 | 9, 17 |
+| method=gear | 122 | 10, 17 |
+| chgtol=1e-15 | 125 | 10, 17 |
+
+The packet bench keeps reltol 1e-5 for its charge figures. At 1e-4 it ran 12% faster at tt and the charge moved by up to 0.003%. Since its packets are fed from four pmirror blocks, it takes between two and three times as long as with ideal sources (540 s for the three corners in the last CI run, 222 s before).
