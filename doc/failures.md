@@ -69,7 +69,7 @@ In the first packet layout lvs failed on the cascode bias diode pair. Its source
 On the first extracted StrongARM, 1 mV decisions came out wrong at 1.0 and 1.25 V common mode (1.15 to 1.65 mV of offset). ck coupled 0.06 fF more into sbi than into rbi through a track that crossed the latch. After that track was moved, 0.25 to 0.75 mV remained from 0.02 to 0.1 fF imbalances of xp, xn, sbi and rbi, and about 0.35 mV from ck coupling more into inn than into inp. The latch is now drawn mirror-symmetric, both gate tracks run the full width, and the input pair sits between vss shields. The extracted offset is within 0.05 mV at the three corners and common modes. A decision at 1 mV moves by about 20 mV of offset per fF of imbalance, so any edit near xp, xn, sbi, rbi or ck must be checked with the core_strongarm bench.
 
 ## Mirror copies off at fast
-The core_pmirror bench gives every copy 1.5 to 1.8% above its master at fast, in the extracted layout and in the schematic alike. The master cascodes sit at the edge of saturation there (af - dfuse = 0.12 V), so the masters see a different drain than the copies. The error is common to the copies of both masters, so it cancels in the fuse to reference ratio. The block row holds the ratio of the hold copy to the packet master's copy. With 32/2 units under 32/0.5 cascodes it was 0.35 to 0.38% at the three corners on the extracted pmirror, against the 0.3% that the mirror takes of the ratio budget. Most of that error comes from hold (1.0 V) and ipk (0.65 V) sitting at different levels, through the output resistance of the copies.
+With 32/2 units under 32/0.5 cascodes the core_pmirror bench gave every copy 1.5 to 1.8% above its master at fast, in the extracted layout and in the schematic alike. The master cascodes sit at the edge of saturation there (af - dfuse = 0.12 V), so the masters see a different drain than the copies. With the adopted mirror below the copies sit 0.8 to 0.9% above their masters at fast (extracted, `signoff sim signoff/core.toml core_pmirror --corner fast`). The error is common to the copies of both masters, so it cancels in the fuse to reference ratio. The block row holds the ratio of the hold copy to the packet master's copy. With 32/2 units under 32/0.5 cascodes it was 0.35 to 0.38% at the three corners on the extracted pmirror, against the 0.3% that the mirror takes of the ratio budget. Most of that error comes from hold (1.0 V) and ipk (0.65 V) sitting at different levels, through the output resistance of the copies.
 Three attempts, in a scratch copy of the schematic with `signoff sim signoff/core.toml core_pmirror --schematic` (slow, tt, fast). (1) Cascodes 64/0.5 in place of 32/0.5: the lower V_SG gives the units 30 mV more V_SD, and the ratio reads 0.307, 0.256 and 0.233%, so it still misses at slow. (2) Cascodes of L = 1 (32/1, 48/1, 64/1): the bench's operating point failed at slow (1.9%). (3) Cascodes 64/0.5 and a bias drop of 4 units for 3: 0.238, 0.195 and 0.174%, met, but the drop is taken from the master cascode, whose V_SD at fast falls from 0.12 to 0.06 V. None of the three went into the product.
 The failed operating points of attempt 2 came from the bench, not the mirror. Its ideal 11 uA sinks on dfuse and dref let the solver settle with both nodes near -8 MV, and the same happened with some unit sizes at slow and at the fast, cold crossing. The bench now feeds the masters from follower copies over one R_ref each, as on chip, and reads each copy against its own master's current.
 Fourth attempt, adopted: units of 64/4 (same W/L as 32/2, so the same V_SG and levels, four times the output resistance) under 64/0.5 cascodes. Schematic: 0.221, 0.182 and 0.164% at slow, tt and fast, and 0.12 to 0.32% at the five crossings, against 0.38 to 0.55% before. Extracted (signoff/core.toml): 0.222% at slow, worst. The cost is area (pmirror 5874 um2 against 1997 um2) and four times the gate capacitance on dfuse and dref. The taller row also moved p-diffusion more than 15 um from the well ring (LU.3), so an n-tap strip runs between the mirror and cascode rows.
