@@ -3,39 +3,22 @@ core_pmirror bench: ratio and copy errors of the mirror outputs
 * SUPPLY
 vsupply vdd 0 {vdd}
 
-* FOLLOWER GATE FROM A REPLICA
-* A diode copy of the follower over a select copy and one R_ref sets vg,
-* so vg tracks the corner as the replica bias does on chip.
-ibias vdd vgate 11u
-xreplica vgate vgate rep 0 sky130_fd_pr__nfet_01v8 L=0.5 W=44 nf=11 m=1
-xselect rep vdd r0 0 sky130_fd_pr__nfet_01v8 L=0.25 W=6 nf=1 m=1
-xr0 r0 r1 0 sky130_fd_pr__res_high_po_0p69 L=9.35 mult=1 m=1
-xr1 r1 r2 0 sky130_fd_pr__res_high_po_0p69 L=9.35 mult=1 m=1
-xr2 r2 r3 0 sky130_fd_pr__res_high_po_0p69 L=9.35 mult=1 m=1
-xr3 r3 r4 0 sky130_fd_pr__res_high_po_0p69 L=9.35 mult=1 m=1
-xr4 r4 0 0 sky130_fd_pr__res_high_po_0p69 L=9.35 mult=1 m=1
-rgate vgate vg 10k
-
-* FOLLOWER COPIES INTO THE MASTERS
-* Each master is fed as on chip, by a follower over a select copy and one
-* R_ref, through an ammeter. Ideal sinks left the masters with no solution
-* below ground, and the operating point failed at some crossings.
+* BIAS CORE AROUND THE MIRROR
+* The replica bias sets vg, and the follower pair feeds the masters through
+* ammeters into a reference leg on each side, a fuse of R_ref on the bl side.
+* Ideal sinks on the masters left them with no solution below ground, and the
+* operating point failed at some crossings.
+.include $ROOT/build/netlist/replica_bias.spice
+.include $ROOT/build/netlist/ref_leg.spice
+ibias vdd vg 5u
+ven enin 0 {vdd}
+ren enin en 50
+xrep vg en vdd 0 replica_bias
 vmf dfuse dfuse_f 0
-xff dfuse_f vg sf 0 sky130_fd_pr__nfet_01v8 L=0.5 W=44 nf=11 m=1
-xsf sf vdd rf0 0 sky130_fd_pr__nfet_01v8 L=0.25 W=6 nf=1 m=1
-xrf0 rf0 rf1 0 sky130_fd_pr__res_high_po_0p69 L=9.35 mult=1 m=1
-xrf1 rf1 rf2 0 sky130_fd_pr__res_high_po_0p69 L=9.35 mult=1 m=1
-xrf2 rf2 rf3 0 sky130_fd_pr__res_high_po_0p69 L=9.35 mult=1 m=1
-xrf3 rf3 rf4 0 sky130_fd_pr__res_high_po_0p69 L=9.35 mult=1 m=1
-xrf4 rf4 0 0 sky130_fd_pr__res_high_po_0p69 L=9.35 mult=1 m=1
 vmr dref dref_f 0
-xfr dref_f vg sr 0 sky130_fd_pr__nfet_01v8 L=0.5 W=44 nf=11 m=1
-xsr sr vdd rr0 0 sky130_fd_pr__nfet_01v8 L=0.25 W=6 nf=1 m=1
-xrr0 rr0 rr1 0 sky130_fd_pr__res_high_po_0p69 L=9.35 mult=1 m=1
-xrr1 rr1 rr2 0 sky130_fd_pr__res_high_po_0p69 L=9.35 mult=1 m=1
-xrr2 rr2 rr3 0 sky130_fd_pr__res_high_po_0p69 L=9.35 mult=1 m=1
-xrr3 rr3 rr4 0 sky130_fd_pr__res_high_po_0p69 L=9.35 mult=1 m=1
-xrr4 rr4 0 0 sky130_fd_pr__res_high_po_0p69 L=9.35 mult=1 m=1
+xfol vg dfuse_f bl dref_f rn 0 follower_pair
+xfuse bl vdd 0 ref_leg
+xref rn vdd 0 ref_leg
 
 * OUTPUTS HELD AT THEIR OPERATING LEVELS
 vhold hold_source 0 1.0

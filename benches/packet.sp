@@ -33,29 +33,29 @@ Vbb5c bb5_low 0 PULSE(0 {-vdd} {tfirst+7*period+tover} {tedge} {tedge} {period-t
 Rbb5 bb5_top bb5 50
 
 * MIRROR COPIES INTO THE PACKETS
-* Each packet takes ipk and icn from copies in a pmirror block whose masters
-* draw I_ref; one block feeds two packets. The ammeters give each packet's
-* own input current for its charge figure.
-ibias vdd vgate {iref}
-xreplica vgate vgate rep 0 sky130_fd_pr__nfet_01v8 L=0.5 W=44 nf=11 m=1
-xselect rep vdd r0 0 sky130_fd_pr__nfet_01v8 L=0.25 W=6 nf=1 m=1
-xr0 r0 r1 0 sky130_fd_pr__res_high_po_0p69 L=9.35 mult=1 m=1
-xr1 r1 r2 0 sky130_fd_pr__res_high_po_0p69 L=9.35 mult=1 m=1
-xr2 r2 r3 0 sky130_fd_pr__res_high_po_0p69 L=9.35 mult=1 m=1
-xr3 r3 r4 0 sky130_fd_pr__res_high_po_0p69 L=9.35 mult=1 m=1
-xr4 r4 0 0 sky130_fd_pr__res_high_po_0p69 L=9.35 mult=1 m=1
-rgate vgate vg 10k
-ifuse_a dfuse_a 0 {iref}
-iref_a dref_a 0 {iref}
+* Each packet takes ipk and icn from copies in a pmirror block, and one block
+* feeds two packets. The replica bias sets vg, and a follower pair over two
+* reference legs feeds each block's masters, as the bias core does at k = 1.
+* The ammeters give each packet's own input current for its charge figure.
+ibias vdd vg 5u
+ven enin 0 {vdd}
+ren enin en 50
+xrep vg en vdd vss replica_bias
+xfol_a vg dfuse_a bl_a dref_a rn_a vss follower_pair
+xbl_a bl_a vdd vss ref_leg
+xrn_a rn_a vdd vss ref_leg
 xma vdd vss vg dfuse_a dref_a ipk3m_m ipk5m_m icn3m icn5m pmirror
-ifuse_b dfuse_b 0 {iref}
-iref_b dref_b 0 {iref}
+xfol_b vg dfuse_b bl_b dref_b rn_b vss follower_pair
+xbl_b bl_b vdd vss ref_leg
+xrn_b rn_b vdd vss ref_leg
 xmb vdd vss vg dfuse_b dref_b ipk3l_m ipk5l_m icn3l icn5l pmirror
-ifuse_c dfuse_c 0 {iref}
-iref_c dref_c 0 {iref}
+xfol_c vg dfuse_c bl_c dref_c rn_c vss follower_pair
+xbl_c bl_c vdd vss ref_leg
+xrn_c rn_c vdd vss ref_leg
 xmc vdd vss vg dfuse_c dref_c ipk3h_m ipk5h_m icn3h icn5h pmirror
-ifuse_d dfuse_d 0 {iref}
-iref_d dref_d 0 {iref}
+xfol_d vg dfuse_d bl_d dref_d rn_d vss follower_pair
+xbl_d bl_d vdd vss ref_leg
+xrn_d rn_d vdd vss ref_leg
 xmd vdd vss vg dfuse_d dref_d ipkl_m ipkc_m icnl icnc pmirror
 
 * PACKETS WITH HOLD AT VTH, 0.75 V AND 1.25 V
@@ -237,7 +237,8 @@ let error3l = 100*(-q3l/6/qp3l - 1)
 let error5l = 100*(-q5l/10/qp5l - 1)
 let error3h = 100*(-q3h/6/qp3h - 1)
 let error5h = 100*(-q5h/10/qp5h - 1)
-let ipk_copy = 100*(max(a3m, max(a5m, max(a3l, max(a5l, max(a3h, a5h)))))/20/(iref*period) - 1)
+let ipk_min = 1e6*min(a3m, min(a5m, min(a3l, min(a5l, min(a3h, a5h)))))/20/period
+let ipk_max = 1e6*max(a3m, max(a5m, max(a3l, max(a5l, max(a3h, a5h)))))/20/period
 let worst = max(abs(error3m), abs(error5m))
 let worst_low = max(abs(error3l), abs(error5l))
 let worst_high = max(abs(error3h), abs(error5h))
@@ -340,7 +341,8 @@ if failed > 0
   let worst_high = 100
   let x_step = 1000
   let headroom = -1000
-  let ipk_copy = 100
+  let ipk_min = 0
+  let ipk_max = 0
   let peaking = 100
   let bandwidth = 0
   let phase_margin = -180
@@ -359,7 +361,8 @@ echo charge_error_hold075_pct = $&worst_low
 echo charge_error_hold125_pct = $&worst_high
 echo x_step_mv = $&x_step
 echo headroom_mv = $&headroom
-echo ipk_copy_pct = $&ipk_copy
+echo ipk_min_ua = $&ipk_min
+echo ipk_max_ua = $&ipk_max
 echo dump_peaking_db = $&peaking
 echo dump_bandwidth_mhz = $&bandwidth
 echo dump_phase_margin_deg = $&phase_margin

@@ -100,10 +100,10 @@ The plan was reviewed before design work by reviewers who had no part in it. The
    * - Mirror ratio of the hold and packet copies
      - core_pmirror bench, 32/2 units under 32/0.5 cascodes. The hold copy (1.0 V) and the packet master's copy (0.65 V) sit at different drain levels, and their ratio is off by 0.35 to 0.38% at the three corners (extracted pmirror), against the 0.3% of the ratio budget.
      - medium
-     - Units of 64/4 (the same W/L, so the same V_SG and levels, and four times the output resistance) under 64/0.5 cascodes, with an n-tap strip between the rows for the latch-up rule. Three earlier attempts are in doc/failures.md. The block bench now feeds the masters from follower copies, because its ideal sinks lost the operating point at some sizes.
+     - Units of 64/4 (the same W/L, so the same V_SG and levels, and four times the output resistance) under 64/0.5 cascodes, with an n-tap strip between the rows for the latch-up rule. Three earlier attempts are in doc/failures.md. The block bench now feeds the masters from the replica bias, the follower pair and two reference legs, because its ideal sinks lost the operating point at some sizes.
      - mirror_ratio in signoff/core.toml at the three corners on the extracted pmirror: 0.222% at slow, worst. `make crossings`: met at four crossings, 0.319% at ss with res and cap low (signoff/pending, mirror-ratio-crossings).
    * - Ideal loads in the bias and packet benches
      - benches/bias.sp held hold at vth with a VCVS and ipk and icn at 0.6 V with ideal sources; benches/packet.sp fed every packet from ideal current sources and held hold with sources of no impedance. Neither block saw its real neighbour.
      - low
-     - bias.sp loads ipk and icn with the packet block (dumping) through ammeters and holds hold from a source set to vth through 1 kOhm. packet.sp feeds its eight packets from four pmirror blocks whose masters each draw I_ref from a bench current sink, holds hold through 100 Ohm, and takes each charge against the packet's own measured input current.
+     - bias.sp loads ipk and icn with the packet block (dumping) through ammeters and holds hold from a source set to vth through 1 kOhm. packet.sp feeds its eight packets from four pmirror blocks, each fed by a follower pair over two reference legs with vg from the replica bias, holds hold through 100 Ohm, and takes each charge against the packet's own measured input current.
      - dc_ratio (bias) and the packet rows (packet_charge, packet_timing, packet_node_x, packet_headroom, dump_peaking, dump_stability) at every corner in CI, and at the five crossings (doc/crossings.md).

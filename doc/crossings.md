@@ -99,7 +99,7 @@ The comparator and strongarm figures are the same at slow and ss_res_low, becaus
 - headroom_slow misses at fast_1v62 (-27.8 mV) and ff_res_high (-64.5 mV), both fast and hot, on the mirror masters' cascodes. A negative figure means that at least one of the probed mirror, follower or packet devices leaves saturation during the settle. The column still reads all 16 fuses correctly there. At ss_res_low it now holds 125.6 mV (91.5 mV with the earlier mirror).
 - mirror_ratio misses only at ss_res_low (0.319%). With 32/2 units it missed at four crossings, by up to 0.562%.
 
-The hold window is met at every crossing. The closest figure is hold_max_v at ff_res_high, 1.243 V against 1.25 V. The packet and comparator rows are met at every crossing. The packet bench's ipk_copy_pct, the packet's input current from its pmirror copy against I_ref, is 0.06 to 0.87% (printed only; the charge figures are taken against the measured current).
+The hold window is met at every crossing. The closest figure is hold_max_v at ff_res_high, 1.243 V against 1.25 V. The packet and comparator rows are met at every crossing. In this run the packet bench printed ipk_copy_pct, the packet's input current from its pmirror copy against I_ref, at 0.06 to 0.87%. The charge figures are taken against the measured current, and the bench now prints that current's range in uA instead.
 
 ## Run time
 

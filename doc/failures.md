@@ -71,7 +71,7 @@ On the first extracted StrongARM, 1 mV decisions came out wrong at 1.0 and 1.25 
 ## Mirror copies off at fast
 With 32/2 units under 32/0.5 cascodes the core_pmirror bench gave every copy 1.5 to 1.8% above its master at fast, in the extracted layout and in the schematic alike. The master cascodes sit at the edge of saturation there (af - dfuse = 0.12 V), so the masters see a different drain than the copies. With the adopted mirror below the copies sit 0.8 to 0.9% above their masters at fast (extracted, `signoff sim signoff/core.toml core_pmirror --corner fast`). The error is common to the copies of both masters, so it cancels in the fuse to reference ratio. The block row holds the ratio of the hold copy to the packet master's copy. With 32/2 units under 32/0.5 cascodes it was 0.35 to 0.38% at the three corners on the extracted pmirror, against the 0.3% that the mirror takes of the ratio budget. Most of that error comes from hold (1.0 V) and ipk (0.65 V) sitting at different levels, through the output resistance of the copies.
 Three attempts, in a scratch copy of the schematic with `signoff sim signoff/core.toml core_pmirror --schematic` (slow, tt, fast). (1) Cascodes 64/0.5 in place of 32/0.5: the lower V_SG gives the units 30 mV more V_SD, and the ratio reads 0.307, 0.256 and 0.233%, so it still misses at slow. (2) Cascodes of L = 1 (32/1, 48/1, 64/1): the bench's operating point failed at slow (1.9%). (3) Cascodes 64/0.5 and a bias drop of 4 units for 3: 0.238, 0.195 and 0.174%, met, but the drop is taken from the master cascode, whose V_SD at fast falls from 0.12 to 0.06 V. None of the three went into the product.
-The failed operating points of attempt 2 came from the bench, not the mirror. Its ideal 11 uA sinks on dfuse and dref let the solver settle with both nodes near -8 MV, and the same happened with some unit sizes at slow and at the fast, cold crossing. The bench now feeds the masters from follower copies over one R_ref each, as on chip, and reads each copy against its own master's current.
+The failed operating points of attempt 2 came from the bench, not the mirror. Its ideal 11 uA sinks on dfuse and dref let the solver settle with both nodes near -8 MV, and the same happened with some unit sizes at slow and at the fast, cold crossing. The bench now feeds the masters as on chip, from the replica bias through the follower pair into a reference leg on each side, and reads each copy against its own master's current.
 Fourth attempt, adopted: units of 64/4 (same W/L as 32/2, so the same V_SG and levels, four times the output resistance) under 64/0.5 cascodes. Schematic: 0.221, 0.182 and 0.164% at slow, tt and fast, and 0.12 to 0.32% at the five crossings, against 0.38 to 0.55% before. Extracted (signoff/core.toml): 0.222% at slow, worst. The cost is area (pmirror 5874 um2 against 1997 um2) and four times the gate capacitance on dfuse and dref. The taller row also moved p-diffusion more than 15 um from the well ring (LU.3), so an n-tap strip runs between the mirror and cascode rows.
 
 ## Packet bench stalls at slow on the extracted core
