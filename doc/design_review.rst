@@ -66,7 +66,7 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - The locked rows need about 27,000 clock cycles, 162 CPU-minutes at the first circuit's rate and about 200 with the extracted core.
      - high
      - The budget is 200 CPU-minutes in all. The count pins change once a fuse, the settle is 39 cycles, the supply ramp and reset are shorter, and the read benches run at reltol 3e-3, vntol 10 uV and abstol 10 pA. The supply waves start after the run unless the supply bench raises them, and the select drivers are buf_1 (doc/simulation.md).
-     - the README gives the last CI runs: 164.9 and 181.0 CPU-minutes of user time and 27.7 and 30.1 minutes of wall time on 8 cores, with the model, agreement, logic and flow benches and all four faults. The packet bench, now fed from four pmirror blocks, takes about 6 CPU-minutes more than before. The first CI run on the extracted core, before the supply-wave change, took 197 CPU-minutes.
+     - the README gives the last CI runs: 173.3, 164.9 and 181.0 CPU-minutes of user time and 29.8, 27.7 and 30.1 minutes of wall time on 8 cores, with the model, agreement, logic and flow benches and all four faults. The packet bench, now fed from four pmirror blocks and their bias, takes about 11 CPU-minutes more than with ideal sources. The first CI run on the extracted core, before the supply-wave change, took 197 CPU-minutes.
    * - DR-12 packet-units fault on a drawn packet
      - A patch on the packet schematic changes nothing once every bench simulates the extracted packet, which keeps its 5 output units, so margin_errors stays 0 and the fault is not caught.
      - medium
@@ -101,7 +101,7 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - core_pmirror bench, 32/2 units under 32/0.5 cascodes. The hold copy (1.0 V) and the packet master's copy (0.65 V) sit at different drain levels, and their ratio is off by 0.35 to 0.38% at the three corners (extracted pmirror), against the 0.3% of the ratio budget.
      - medium
      - Units of 64/4 (the same W/L, so the same V_SG and levels, and four times the output resistance) under 64/0.5 cascodes, with an n-tap strip between the rows for the latch-up rule. Three earlier attempts are in doc/failures.md. The block bench now feeds the masters from the replica bias, the follower pair and two reference legs, because its ideal sinks lost the operating point at some sizes.
-     - mirror_ratio in signoff/core.toml at the three corners on the extracted pmirror: 0.222% at slow, worst. `make crossings`: met at four crossings, 0.319% at ss with res and cap low (signoff/pending, mirror-ratio-crossings).
+     - mirror_ratio in signoff/core.toml at the three corners on the extracted pmirror: 0.221% at slow, worst, in CI at d137707. `make crossings`: met at four crossings, 0.319% at ss with res and cap low (signoff/pending, mirror-ratio-crossings).
    * - Ideal loads in the bias and packet benches
      - benches/bias.sp held hold at vth with a VCVS and ipk and icn at 0.6 V with ideal sources; benches/packet.sp fed every packet from ideal current sources and held hold with sources of no impedance. Neither block saw its real neighbour.
      - low

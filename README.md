@@ -38,6 +38,8 @@ cinfuse is the fuse read path of the trim and configuration bank of automotive p
 
 Leaf blocks are xschem schematics in xschem/. spice/sense_core.spice and spice/cinfuse.spice instantiate them. The sense core (follower_pair, pmirror, packet and strongarm) is drawn by one Magic Tcl script a block in layout/, with the kit's device generators and straight metal. Matched devices sit in common centroid with dummies at the ends: the follower fingers interdigitated, the mirror's seven L = 4 units in one array under a matching cascode row, the packet's 2 master and 5 output units in one row (O O M O M O O) under their cascodes, and the StrongARM's input pair and latch pairs cross-coupled. `make layout` writes build/layout/BLOCK.gds, and every bench simulates the extracted netlist (capacitance only) of these four blocks. The rest stays schematic, with estimated wire loads on the nets between blocks.
 
+Area and wiring capacitance of the drawn blocks come from the extraction of signoff/core.toml in the same CI run.
+
 | Block | Area | Wiring capacitance |
 |---|---|---|
 | follower_pair | 182 um2 | 47 fF |
@@ -72,7 +74,7 @@ A read raises en and settles for 39 cycles with the park leg selected. Each fuse
 
 ## Results
 
-Every figure below comes from the CI run of 2026-12-24 at commit 2524ca5 (`.ci/run` on a clean clone with an empty HOME, 8 cores). The sense core (follower_pair, pmirror, packet, strongarm) is simulated from its extracted layout with capacitance only, and every other block from its schematic, with estimated wire loads on the nets between blocks. The model rows come from the behavioural model, fitted at each corner to its own block runs on the same netlists. tt is 1.8 V and 27 C, slow is ss, 1.62 V, -40 C with res and cap high, fast is ff, 1.98 V, 125 C with res and cap low. `signoff run signoff/cinfuse.toml` ends in SIGNOFF PASS, with every row met and its three planted faults caught.
+Every figure below comes from the CI run of 2026-12-24 at commit d137707 (`.ci/run` on a clean clone with an empty HOME, 8 cores). The sense core (follower_pair, pmirror, packet, strongarm) is simulated from its extracted layout with capacitance only, and every other block from its schematic, with estimated wire loads on the nets between blocks. The model rows come from the behavioural model, fitted at each corner to its own block runs on the same netlists. tt is 1.8 V and 27 C, slow is ss, 1.62 V, -40 C with res and cap high, fast is ff, 1.98 V, 125 C with res and cap low. `signoff run signoff/cinfuse.toml` ends in SIGNOFF PASS, with every row met and its three planted faults caught.
 
 | Row | Bench | Limit | tt | slow | fast |
 |---|---|---|---|---|---|
@@ -95,10 +97,10 @@ Every figure below comes from the CI run of 2026-12-24 at commit 2524ca5 (`.ci/r
 | headroom_slow (mV) | column | at least 100 | | 157.7 | |
 | hold_low (V) | margin | at least 0.75 | 0.898 | 0.872 | 0.949 |
 | hold_high (V) | margin | 1.25 | 1.120 | 1.047 | 1.175 |
-| packet_charge (%) | packet | 0.2 | 0.024 | 0.009 | 0.057 |
+| packet_charge (%) | packet | 0.2 | 0.024 | 0.008 | 0.055 |
 | packet_timing (%) | packet | 0.1 | 0.0001 | 0.0009 | 0.0002 |
 | packet_node_x (mV) | packet | 50 | 0.80 | 0.07 | 11.8 |
-| packet_headroom (mV) | packet | at least 100 | 180 | 166 | 126 |
+| packet_headroom (mV) | packet | at least 100 | 181 | 166 | 130 |
 | dump_peaking (dB) | packet | 1 | 0 | 0 | 0 |
 | comparator_errors | comparator | 0 | 0 | 0 | 0 |
 | comparator_time (ns) | comparator | 15 | 0.76 | 1.24 | 0.64 |
@@ -112,7 +114,7 @@ The drawn blocks also have a row each in signoff/core.toml, judged on the extrac
 | Row | Bench | Limit | tt | slow | fast |
 |---|---|---|---|---|---|
 | follower_offset (mV, 3 sigma of 16 samples) | core_follower_pair | 3 | 1.94 | | |
-| mirror_ratio (%) | core_pmirror | 0.3 | 0.181 | 0.222 | 0.162 |
+| mirror_ratio (%) | core_pmirror | 0.3 | 0.181 | 0.221 | 0.163 |
 | packet_charge_alone (%) | core_packet | 0.2 | 0.024 | 0.008 | 0.061 |
 | decision_1mv (ns) | core_strongarm | 15 | 0.80 | 1.34 | 0.70 |
 
@@ -138,7 +140,7 @@ make test     # builds everything, runs the project's tests, then signoff run on
 - `make linearity` runs margin reads at fast from k = 0.5 to 2 beside the model's curves (doc/linearity.md), and `make linearity-plot` redraws doc/count_k.png.
 - `make plots` redraws doc/loop_tt.png.
 
-The last CI run, at commit 2524ca5, took 27.7 minutes of wall time (1662 s inside `.ci/run`) and 164.9 CPU-minutes of user time (1.9 of system time) on 8 cores, against a budget of 200 CPU-minutes, so a 2-core machine needs about 85 minutes. The run before it, at 2904c6f with the same circuits and benches, took 30.1 minutes and 181.0 CPU-minutes, so the figure moves by about a tenth from run to run. Nothing else simulated on the machine during either run.
+The last CI run, at commit d137707, took 29.8 minutes of wall time (1790 s inside `.ci/run`) and 173.3 CPU-minutes of user time (1.9 of system time) on 8 cores, against a budget of 200 CPU-minutes, so a 2-core machine needs about 90 minutes. Its packet bench, now with four follower pairs and eight reference legs feeding its mirrors, took 880 s of the three corners. The run before it, at 2524ca5 with the packet masters on ideal sinks, took 27.7 minutes and 164.9 CPU-minutes, and one at 2904c6f 30.1 minutes and 181.0 CPU-minutes, so the figure moves by about a tenth from run to run. Nothing else simulated on the machine during these runs.
 
 ## Tests
 

@@ -2,7 +2,7 @@
 
 cinfuse reads a column of sixteen OTP fuses in SKY130 at 1.8 V by charge balancing against a res_high_po reference. The selected fuse and the reference each sit under a source follower whose gate comes from a replica bias, so both see V_F (0.275 V at typical). A PMOS mirror copies the fuse current onto a hold capacitor, and on each clock where the comparator finds hold above vth a packet of 2.5 times the reference current is taken from hold for exactly one period. The controller counts those packets. A count below the threshold reads as blown (bit 1).
 
-The sense core (follower_pair, pmirror, packet, strongarm) is drawn, and every transistor figure here comes from its extracted layout (capacitance only) with the other blocks as schematics. The electrical figures come from the CI run of 2026-12-24 at commit 2524ca5 (`.ci/run`, `signoff run signoff/cinfuse.toml`), and each table says which bench made them. Model figures come from the behavioural model, fitted at each corner to its own block runs in that CI run.
+The sense core (follower_pair, pmirror, packet, strongarm) is drawn, and every transistor figure here comes from its extracted layout (capacitance only) with the other blocks as schematics. The electrical figures come from the CI run of 2026-12-24 at commit d137707 (`.ci/run`, `signoff run signoff/cinfuse.toml`), and each table says which bench made them. Model figures come from the behavioural model, fitted at each corner to its own block runs in that CI run.
 
 ## Blocks
 

@@ -72,7 +72,7 @@ On the first extracted StrongARM, 1 mV decisions came out wrong at 1.0 and 1.25 
 With 32/2 units under 32/0.5 cascodes the core_pmirror bench gave every copy 1.5 to 1.8% above its master at fast, in the extracted layout and in the schematic alike. The master cascodes sit at the edge of saturation there (af - dfuse = 0.12 V), so the masters see a different drain than the copies. With the adopted mirror below the copies sit 0.8 to 0.9% above their masters at fast (extracted, `signoff sim signoff/core.toml core_pmirror --corner fast`). The error is common to the copies of both masters, so it cancels in the fuse to reference ratio. The block row holds the ratio of the hold copy to the packet master's copy. With 32/2 units under 32/0.5 cascodes it was 0.35 to 0.38% at the three corners on the extracted pmirror, against the 0.3% that the mirror takes of the ratio budget. Most of that error comes from hold (1.0 V) and ipk (0.65 V) sitting at different levels, through the output resistance of the copies.
 Three attempts, in a scratch copy of the schematic with `signoff sim signoff/core.toml core_pmirror --schematic` (slow, tt, fast). (1) Cascodes 64/0.5 in place of 32/0.5: the lower V_SG gives the units 30 mV more V_SD, and the ratio reads 0.307, 0.256 and 0.233%, so it still misses at slow. (2) Cascodes of L = 1 (32/1, 48/1, 64/1): the bench's operating point failed at slow (1.9%). (3) Cascodes 64/0.5 and a bias drop of 4 units for 3: 0.238, 0.195 and 0.174%, met, but the drop is taken from the master cascode, whose V_SD at fast falls from 0.12 to 0.06 V. None of the three went into the product.
 The failed operating points of attempt 2 came from the bench, not the mirror. Its ideal 11 uA sinks on dfuse and dref let the solver settle with both nodes near -8 MV, and the same happened with some unit sizes at slow and at the fast, cold crossing. The bench now feeds the masters as on chip, from the replica bias through the follower pair into a reference leg on each side, and reads each copy against its own master's current.
-Fourth attempt, adopted: units of 64/4 (same W/L as 32/2, so the same V_SG and levels, four times the output resistance) under 64/0.5 cascodes. Schematic: 0.221, 0.182 and 0.164% at slow, tt and fast, and 0.12 to 0.32% at the five crossings, against 0.38 to 0.55% before. Extracted (signoff/core.toml): 0.222% at slow, worst. The cost is area (pmirror 5874 um2 against 1997 um2) and four times the gate capacitance on dfuse and dref. The taller row also moved p-diffusion more than 15 um from the well ring (LU.3), so an n-tap strip runs between the mirror and cascode rows.
+Fourth attempt, adopted: units of 64/4 (same W/L as 32/2, so the same V_SG and levels, four times the output resistance) under 64/0.5 cascodes. Schematic: 0.221, 0.182 and 0.164% at slow, tt and fast, and 0.12 to 0.32% at the five crossings, against 0.38 to 0.55% before. Extracted (signoff/core.toml in CI at d137707): 0.221% at slow, worst. The cost is area (pmirror 5874 um2 against 1997 um2) and four times the gate capacitance on dfuse and dref. The taller row also moved p-diffusion more than 15 um from the well ring (LU.3), so an n-tap strip runs between the mirror and cascode rows.
 
 ## Packet bench stalls at slow on the extracted core
 With the extracted packet and comparator, `signoff sim signoff/cinfuse.toml packet --corner slow` ran past signoff's 30 minutes, and so did the ss crossing with res low. Shorting the loop break (1 MH) before the transient made it stop at 1 ps with a timestep too small at vholdc. The cause was the loop-break instance. Its b followed the steering pattern, so in the transient it switched open loop and drove dumpl to a rail, and 1 MH and 1 F left the matrix ill-conditioned. In 200 ns at slow the transient took 92,681 Newton iterations for 4,096 timepoints, against 5,129 for 2,184 without that instance. Its b is now held low, so it dumps, as the loop gain wants. Before the transient the break is set to 1 nH and 1 pF. The slow run then takes 71 s, the same as tt, and its phase margin is 79.2 degrees (`signoff sim ... packet --corner slow`, extracted).

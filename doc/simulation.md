@@ -23,4 +23,4 @@ With the 64/4 mirror the same run took 94 s. ngspice's rusage gave 23 329 accept
 | method=gear | 122 | 10, 17 |
 | chgtol=1e-15 | 125 | 10, 17 |
 
-The packet bench keeps reltol 1e-5 for its charge figures. At 1e-4 it ran 12% faster at tt and the charge moved by up to 0.003%. Since its packets are fed from four pmirror blocks, it takes between two and three times as long as with ideal sources (540 s for the three corners in the last CI run, 222 s before).
+The packet bench keeps reltol 1e-5 for its charge figures. At 1e-4 it ran 12% faster at tt and the charge moved by up to 0.003%. Since its packets are fed from four pmirror blocks, and since their masters are fed by follower pairs and reference legs, it takes about four times as long as with ideal sources (880 s for the three corners in the CI run at d137707, 540 s with the masters on ideal sinks, 222 s with ideal sources throughout).
