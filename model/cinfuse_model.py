@@ -34,6 +34,7 @@ class Loop:
     offset_mean: float = 0.0      # comparator and vth together (V)
     offset_sigma: float = 0.0
     supply_slope: float = 0.0     # relative change of I_fuse over packet per volt of vdd
+    park_charge: float = None     # I_park T, or None for a park leg that reads as k = 1
 
 
 @dataclasses.dataclass
@@ -52,10 +53,15 @@ def draw_parts(loop, rows, rng):
 
 
 def fuse_charge(loop, k):
+    """I_fuse T at each fuse ratio, where a ratio of nan stands for the park leg."""
     k = np.asarray(k, dtype=float)
-    if np.any(k < loop.k[0] - 1e-9) or np.any(k > loop.k[-1] + 1e-9):
+    parked = np.isnan(k)
+    if np.any(k[~parked] < loop.k[0] - 1e-9) or np.any(k[~parked] > loop.k[-1] + 1e-9):
         raise ValueError("fuse ratio outside the table %g to %g" % (loop.k[0], loop.k[-1]))
-    return np.interp(k, loop.k, loop.fuse_charge)
+    charge = np.interp(np.where(parked, 1.0, k), loop.k, loop.fuse_charge)
+    if loop.park_charge is not None:
+        charge = np.where(parked, loop.park_charge, charge)
+    return charge
 
 
 # NOISE
@@ -127,22 +133,24 @@ def read_schedule(controller, fuses, length, rows):
     """Fuse ratio and count index of every cycle of a read, as the controller sequences it.
 
     fuses holds the ratios of the fuses read in turn (rows by fuses, or one
-    list for every row). The park leg is a copy of R_ref, so it runs at 1.
+    list for every row). Settle and park cycles are marked nan, the park leg.
     """
     fuses = np.broadcast_to(np.asarray(fuses, dtype=float), (rows, np.shape(fuses)[-1]))
-    blocks, labels = [np.ones((rows, controller.settle_cycles))], [np.full(controller.settle_cycles, -1)]
+    blocks, labels = [np.full((rows, controller.settle_cycles), np.nan)], [np.full(controller.settle_cycles, -1)]
     for index in range(fuses.shape[1]):
-        blocks.append(np.ones((rows, controller.park_cycles)))
+        blocks.append(np.full((rows, controller.park_cycles), np.nan))
         blocks.append(np.repeat(fuses[:, index:index + 1], controller.free_cycles + length, axis=1))
         labels.append(np.full(controller.park_cycles + controller.free_cycles, -1))
         labels.append(np.full(length, index))
     return np.concatenate(blocks, axis=1), np.concatenate(labels)
 
 
-def margin_read(loop, controller, fuses, parts, rng=None):
+def margin_read(loop, controller, fuses, parts, rng=None, supply=None):
     rows = len(parts.offset)
     fuse_k, counted = read_schedule(controller, fuses, controller.margin_length, rows)
-    return run(loop, fuse_k, counted, parts, rng)
+    if supply is not None and np.shape(supply)[-1] != fuse_k.shape[1]:
+        raise ValueError("supply of %d cycles for a read of %d" % (np.shape(supply)[-1], fuse_k.shape[1]))
+    return run(loop, fuse_k, counted, parts, rng, supply)
 
 
 def powerup_read(loop, controller, fuses, parts, rng=None):
@@ -172,3 +180,34 @@ def margin_errors(loop, controller, parts, rng=None, low=0.9, high=1.1):
     counts = margin_read(loop, controller, [low, high], parts, rng)
     blown = counts < controller.margin_limit
     return int(np.sum(blown[:, 0]) + np.sum(~blown[:, 1])), counts
+
+
+# SUPPLY
+
+def square_wave(cycles, start, period, edge, pulses, amplitude, steps=400):
+    """Mean supply change in each clock period under a square wave that starts low.
+
+    start is the wave's first edge in seconds from the first rising clock edge.
+    Every level lasts half a period less one edge, and the wave returns to
+    zero after its last high level, as a pulse source does.
+    """
+    half = amplitude / 2
+    points = [(start, 0.0), (start + edge, -half)]
+    for pulse in range(pulses):
+        begin = start + pulse * period
+        points += [(begin + period / 2, -half), (begin + period / 2 + edge, half)]
+        if pulse < pulses - 1:
+            points += [(begin + period, half), (begin + period + edge, -half)]
+    end = start + pulses * period
+    points += [(end, half), (end + edge, 0.0)]
+    time, level = np.array(points).T
+    sample = (np.arange(cycles * steps) + 0.5) * PERIOD / steps
+    return np.interp(sample, time, level, left=0.0, right=0.0).reshape(cycles, steps).mean(axis=1)
+
+
+def supply_shift(loop, controller, fuses, supply):
+    """Count change of each fuse of a margin read under the supply, against the same read without it."""
+    one = nominal_parts(1)
+    clean = margin_read(loop, controller, fuses, one)[0]
+    moved = margin_read(loop, controller, fuses, one, supply=supply)[0]
+    return np.abs(moved - clean)

@@ -29,6 +29,16 @@ FIRST_EDGE = 20e-9       # first rising clock edge of the transient block runs
 PARTS = 200
 SEED = 5
 AGREEMENT_FUSES = (0.9, 1.1, 1.0)
+SUPPLY_FUSES = (1.0, 1.0, 1.0)
+WAVE = 0.1               # V peak to peak
+WAVE_EDGE = 2e-9
+LOCK_PERIODS = 4         # clock periods of the locked wave
+LOCK_AHEAD = 3e-9        # its edges end 1 ns before a rising clock edge
+FREE_PERIOD = 730e-9
+
+# Newton from zero never converges on the bias core, and gmin stepping reaches
+# the same point, so noopiter skips the plain iterations: a third of the time.
+OP_OPTIONS = "reltol=1e-6 itl1=500 noopiter"
 
 # Three packets in two runs, then five in three, so that the charge of a
 # packet inside a run and the extra charge of each run can be told apart.
@@ -113,8 +123,11 @@ def simulate(folder, name, text):
 
 # DECK PARTS
 
-def header(setup, mismatch=False):
+def header(setup, mismatch=False, sense_core=True):
     lines = [".include %s" % setup.header, ".include %s" % setup.netlist]
+    if sense_core:
+        # not a listed cell, so it comes from the project
+        lines.append(".include %s" % (ROOT / "spice/sense_core.spice"))
     if mismatch:
         # The kit's _mm sections differ from their corners by this switch alone.
         lines.append(".param MC_MM_SWITCH=1")
@@ -132,20 +145,24 @@ def supplies(setup, steering=True):
     return lines
 
 
-def core(copy, hold_mirror, hold_packet, fuse):
-    """One bias core with fuse 7 selected, its mirror, packet and hold capacitors."""
+def core(copy, fuse):
+    """One bias core with fuse 7 selected: replica, sense core, reference leg, column, hold capacitors and latch.
+
+    The comparator's clock is held low. Clocked in the packet run, it moved
+    the packet by 0.04 % at tt and cost a sixth more timepoints.
+    """
     s = "_%s" % copy
     selects = " ".join("on" if index == 7 else "off" for index in range(16))
     fuses = " ".join("f%d%s" % (index, s) for index in range(16))
     lines = [
         "ibias%s vdd vg%s 5u" % (s, s),
         "xrep%s vg%s en vdd 0 replica_bias" % (s, s),
-        "xfol%s vg%s dfuse%s bl%s dref%s rn%s 0 follower_pair" % (s, s, s, s, s, s),
-        "xref%s rn%s vdd 0 ref_leg" % (s, s),
+        "xcore%s vg%s bl%s rn%s hold%s vth%s 0 b bb sb%s rb%s vdd 0 sense_core" % (s, s, s, s, s, s, s, s),
+        "vir%s rn%s rl%s 0" % (s, s, s),
+        "xref%s rl%s vdd 0 ref_leg" % (s, s),
         "xcol%s bl%s off %s %s 0 fuse_column" % (s, s, selects, fuses),
-        "xpm%s vdd 0 vg%s dfuse%s dref%s %s ipk%s icn%s vth%s pmirror" % (s, s, s, s, hold_mirror, s, s, s),
-        "xpk%s ipk%s icn%s vth%s %s b bb vdd 0 dump%s dump%s packet" % (s, s, s, s, hold_packet, s, s),
-        "xcap%s %s vth%s 0 vdd hold_caps" % (s, hold_packet, s),
+        "xcap%s hold%s vth%s 0 vdd hold_caps" % (s, s, s),
+        "xlatch%s sb%s rb%s vdd 0 q%s qb%s sr_latch" % (s, s, s, s, s),
     ]
     lines += ["rf%d%s f%d%s 0 %s" % (index, s, index, s, fuse) for index in range(16)]
     return lines
@@ -173,14 +190,14 @@ def bias_deck(setup):
     vdd = setup.vdd
     lines = ["model block run: fuse current against k, hold capacitance and bias-core noise"]
     lines += header(setup)
-    lines += [".include %s" % (ROOT / "build/bench/rref_copy.inc"), ".options reltol=1e-6 itl1=500"]
-    lines += supplies(setup) + core(0, "hold", "hold", "25k") + hold_source("", "hold", 1.0)
-    lines += ["iac 0 hold dc 0 ac 1"]
+    lines += [".include %s" % (ROOT / "build/bench/rref_copy.inc"), ".options %s" % OP_OPTIONS]
+    lines += supplies(setup) + core(0, "25k") + hold_source("", "hold_0", 1.0)
+    lines += ["iac 0 hold_0 dc 0 ac 1"]
 
     run = ["op", "let rref = v(rm)/(-i(vm))", 'set rref = "$&rref"', 'echo "rref = $rref"']
     run += ["alter rf%d_0 = $rref" % index for index in range(16)]
     run += ["op", 'set vth = "$&v(vth_0)"', "alter vhs dc = $vth", "op", 'set vth = "$&v(vth_0)"',
-            "alter vhs dc = $vth", "op", 'echo "vth = $vth"']
+            "alter vhs dc = $vth", "op", 'echo "vth = $vth"', 'echo "iref = $&i(vir_0)"']
 
     run += ["* FUSE SWEEP"]
     for k in K_POINTS:
@@ -206,19 +223,19 @@ def bias_deck(setup):
     # steady states, dumping and steering, and the model mixes them: an estimate.
     run += ["* HOLD IMPEDANCE AND NOISE", "set wr_singlescale", "set wr_vecnames",
             "alter vb dc = 0", "alter vbb dc = %g" % vdd,
-            "ac dec 10 100 1g", "let zhold = mag(v(hold))", "let chold = imag(1/v(hold))/(2*pi*frequency)",
+            "ac dec 10 100 1g", "let zhold = mag(v(hold_0))", "let chold = imag(1/v(hold_0))/(2*pi*frequency)",
             "meas ac c_hold find chold at=1e6", "wrdata zhold.txt zhold",
-            "noise v(hold) vhs dec 10 100 1g", "setplot previous", "let dump_noise = onoise_spectrum",
+            "noise v(hold_0) vhs dec 10 100 1g", "setplot previous", "let dump_noise = onoise_spectrum",
             "wrdata noise_dump.txt dump_noise",
             "noise v(vth_0) vhs dec 10 100 1g", 'echo "vth_noise = $&onoise_total"',
             "alter vb dc = %g" % vdd, "alter vbb dc = 0",
-            "noise v(hold) vhs dec 10 100 1g", "setplot previous", "let steer_noise = onoise_spectrum",
+            "noise v(hold_0) vhs dec 10 100 1g", "setplot previous", "let steer_noise = onoise_spectrum",
             "wrdata noise_steer.txt steer_noise"]
     return "\n".join(lines + control(run)) + "\n"
 
 
 def bias_results(setup, text):
-    names = ["rref", "vth", "c_hold", "vth_noise", "ifuse_hold_up", "ifuse_hold_down"]
+    names = ["rref", "vth", "iref", "c_hold", "vth_noise", "ifuse_hold_up", "ifuse_hold_down"]
     names += ["ifuse_%s" % k_name(k) for k in K_POINTS]
     names += ["i%s_vdd_%s" % (state, name) for state in ("dump", "steer") for name in ("up", "down", "mid")]
     names += ["vth_vdd_%s_%s" % (name, state) for state in ("dump", "steer") for name in ("up", "down", "mid")]
@@ -241,7 +258,7 @@ def edge(setup, n):
 
 def packet_deck(setup, rref, vth):
     """The packet on its own bias core, steered by the retime flip-flop, hold held at three levels."""
-    bits = "0" + PATTERN_A + PATTERN_B + "0"
+    bits = "0" + PATTERN_A + PATTERN_B
     points = ["0 0"]
     level = 0
     for n, bit in enumerate(bits):
@@ -250,11 +267,12 @@ def packet_deck(setup, rref, vth):
             start = edge(setup, n) + 2e-9
             points += ["%.4g %g" % (start, level), "%.4g %g" % (start + 1e-9, new)]
             level = new
-    stop = edge(setup, len(bits))
+    # the last window ends on the edge after B
+    stop = edge(setup, len(bits)) + 1e-9
 
     lines = ["model block run: charge of the packet, steered through retime, hold at three levels"]
     # reltol 3e-4 and 1 ns steps give the charges of 1e-4 and 0.5 ns within 0.01 %
-    lines += header(setup) + [".options reltol=3e-4"] + supplies(setup, steering=False)
+    lines += header(setup) + [".options reltol=3e-4 noopiter"] + supplies(setup, steering=False)
     lines += ["vclk clk_s 0 pulse(0 %g %.4g 1n 1n 19n 40n)" % (setup.vdd, setup.first_edge - 0.5e-9),
               "rclk clk_s clk 50",
               "vrst rst_s 0 pwl(0 0 5n 0 6n %g)" % setup.vdd, "rrst rst_s rstb 50",
@@ -262,17 +280,19 @@ def packet_deck(setup, rref, vth):
               "xclk clk vdd 0 ck clkbuf",
               "xret q ck rstb vdd 0 b bb retime"]
     for copy, step in enumerate(PACKET_HOLDS):
-        lines += core(copy, "hm_%d" % copy, "hp_%d" % copy, "%.6g" % rref)
-        lines += ["vmh_%d hms_%d 0 %.6g" % (copy, copy, vth + step), "rmh_%d hms_%d hm_%d 50" % (copy, copy, copy)]
-        lines += hold_source("_%d" % copy, "hp_%d" % copy, vth + step)
+        lines += core(copy, "%.6g" % rref)
+        lines += hold_source("_%d" % copy, "hold_%d" % copy, vth + step)
 
     run = ["save %s" % " ".join("i(vam_%d)" % copy for copy in range(len(PACKET_HOLDS)))]
     run += ["tran 0.1n %.4g 0 1n" % stop]
-    # the last packet of A stands alone
+    # The last packet of A stands alone. The fuse current reaches the same
+    # node, so it is read before the first clock edge and taken off.
     isolated = 1 + PATTERN_A.rindex("1")
     middle, end = 1 + len(PATTERN_A), 1 + len(PATTERN_A) + len(PATTERN_B)
     windows = {"a": (1, middle), "b": (middle, end), "lead": (isolated, isolated + 1), "whole": (isolated, isolated + 2)}
     for copy in range(len(PACKET_HOLDS)):
+        run += ["meas tran ifuse_%d avg i(vam_%d) from=%.4g to=%.4g"
+                % (copy, copy, setup.first_edge / 2, setup.first_edge - 1e-9)]
         for name, (first, last) in windows.items():
             run += ["meas tran q_%s_%d integ i(vam_%d) from=%.4g to=%.4g"
                     % (name, copy, copy, edge(setup, first), edge(setup, last))]
@@ -281,15 +301,19 @@ def packet_deck(setup, rref, vth):
 
 def packet_results(text):
     names = ["q_%s_%d" % (name, copy) for name in ("a", "b", "lead", "whole") for copy in range(len(PACKET_HOLDS))]
+    names += ["ifuse_%d" % copy for copy in range(len(PACKET_HOLDS))]
     figures = read_figures(text, names, "packet run")
     runs = np.array([[PATTERN_A.count("1"), runs_in(PATTERN_A)], [PATTERN_B.count("1"), runs_in(PATTERN_B)]])
     packet, run_charge, lead = [], [], []
     for copy in range(len(PACKET_HOLDS)):
-        charges = np.array([figures["q_a_%d" % copy], figures["q_b_%d" % copy]])
+        # i(vam) flows into hold, so the fuse charge of a period is negative
+        quiet = figures["ifuse_%d" % copy] * model.PERIOD
+        charges = np.array([figures["q_a_%d" % copy] - len(PATTERN_A) * quiet,
+                            figures["q_b_%d" % copy] - len(PATTERN_B) * quiet])
         inside, extra = np.linalg.solve(runs, charges)
         packet.append(inside)
         run_charge.append(extra)
-        lead.append(figures["q_lead_%d" % copy] / figures["q_whole_%d" % copy])
+        lead.append((figures["q_lead_%d" % copy] - quiet) / (figures["q_whole_%d" % copy] - 2 * quiet))
     if min(packet) <= 0:
         raise BlockError("packet run: no packet charge reached hold")
     return np.array(packet), np.array(run_charge), np.array(lead)
@@ -304,9 +328,9 @@ def mismatch_deck(setup, rref, vth, seed):
     lines = ["model block run: mismatch of the fuse to packet current ratio and of vth"]
     # ngspice keeps the first seed that it reads, so this one goes ahead of the header's
     lines += [".option seed=%d" % seed] + header(setup, mismatch=True)
-    lines += [".options reltol=1e-6 itl1=500"] + supplies(setup) + ["vhs hs 0 %.6g" % vth]
+    lines += [".options %s" % OP_OPTIONS] + supplies(setup) + ["vhs hs 0 %.6g" % vth]
     for copy in range(MISMATCH_COPIES):
-        lines += core(copy, "hold_%d" % copy, "hold_%d" % copy, "%.6g" % rref)
+        lines += core(copy, "%.6g" % rref)
         lines += ["rhs_%d hs ha_%d 50" % (copy, copy), "vam_%d ha_%d hold_%d 0" % (copy, copy, copy)]
     run = ["op"]
     run += ['echo "dump_%d = $&i(vam_%d)"' % (copy, copy) for copy in range(MISMATCH_COPIES)]
@@ -447,7 +471,7 @@ def read_deck(setup):
     count = len(AGREEMENT_FUSES)
     kfuse = list(AGREEMENT_FUSES) + [1] * (16 - count)
     lines = ["model agreement: margin read of fuses at %s" % ", ".join("%g" % k for k in AGREEMENT_FUSES)]
-    lines += header(setup)
+    lines += header(setup, sense_core=False)
     lines += [".param tramp=0.4u trst=0.6u tstart=0.82u single=0 margin=1 addr=%d" % (count - 1), text]
     run = ["set kfuse = ( %s )" % " ".join("%g" % k for k in kfuse),
            "set judge = ( %s )" % " ".join(["1"] * count + ["0"] * (16 - count)),
@@ -455,6 +479,21 @@ def read_deck(setup):
            "source %s" % (ROOT / "benches/read.ngs")]
     run += ['echo "transistor_%s = $&fuse_count%d"' % (k_name(k), index) for index, k in enumerate(AGREEMENT_FUSES)]
     return "\n".join(lines + control(run)) + "\n"
+
+
+# SUPPLY WAVES OF THE SUPPLY BENCH
+
+def supply_waves(controller):
+    """Mean vdd change in each period of the supply bench's read: fuse 0 clean, fuse 1 under
+    the wave locked to clk/4 and fuse 2 under the free-running wave, each ending within its fuse."""
+    fuse_cycles = controller.park_cycles + controller.free_cycles + controller.margin_length
+    cycles = controller.settle_cycles + len(SUPPLY_FUSES) * fuse_cycles
+    first = controller.settle_cycles * model.PERIOD
+    locked = model.square_wave(cycles, first + fuse_cycles * model.PERIOD - LOCK_AHEAD, LOCK_PERIODS * model.PERIOD,
+                               WAVE_EDGE, fuse_cycles // LOCK_PERIODS, WAVE)
+    free = model.square_wave(cycles, first + 2 * fuse_cycles * model.PERIOD, FREE_PERIOD, WAVE_EDGE,
+                             int(fuse_cycles * model.PERIOD // FREE_PERIOD), WAVE)
+    return locked + free
 
 
 # BENCH
@@ -489,8 +528,7 @@ def fit_blocks(setup, statistics=True):
 
 
 def report(loop, bias):
-    at_one = bias["ifuse_%s" % k_name(1.0)] * model.PERIOD
-    print("packet_units = %.5g" % (loop.packet_charge / at_one))
+    print("packet_units = %.5g" % (loop.packet_charge / (bias["iref"] * model.PERIOD)))
     print("packet_lead = %.4g" % loop.lead)
     print("run_charge_pct = %.4g" % (100 * loop.run_charge / loop.packet_charge))
     print("fuse_slope_pct_per_v = %.4g" % (100 * loop.fuse_slope))
@@ -506,7 +544,8 @@ def model_bench(setup, controller):
     print("ratio_sigma_pct = %.4g" % (100 * loop.ratio_sigma))
     print("offset_mean_mv = %.4g" % (1e3 * loop.offset_mean))
     print("offset_sigma_mv = %.4g" % (1e3 * loop.offset_sigma))
-    print("note: the supply enters the model as the DC slope of the ratio only, without edge coupling into hold")
+    print("note: the supply enters the model only as the DC slope of the fuse to packet ratio, applied to the mean "
+          "supply of each period. Coupling of its edges into hold and vth, and the change of vth, are not modelled.")
 
     rng = np.random.default_rng(SEED)
     worst, errors = model.ratio_error_pct(loop, controller, K_POINTS, RATIO_CYCLES, rng)
@@ -523,6 +562,11 @@ def model_bench(setup, controller):
     print("parts = %d" % PARTS)
     print("ratio_error_pct = %.4g" % worst)
     print("margin_errors = %d" % wrong)
+
+    shifts = model.supply_shift(loop, controller, SUPPLY_FUSES, supply_waves(controller))
+    print("supply_shift_locked = %d" % shifts[1])
+    print("supply_shift_free = %d" % shifts[2])
+    print("supply_shift = %d" % shifts.max())
 
 
 def agreement_bench(setup, controller):

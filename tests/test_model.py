@@ -1,3 +1,5 @@
+import contextlib
+import io
 import shutil
 import sys
 import tempfile
@@ -89,6 +91,65 @@ def check_supply(failed):
             failed.append("a %+g V supply step must move the count by %+.0f: %d to %d" % (step, 164 * step, clean, moved))
 
 
+def check_park(failed):
+    # Counting the settle cycles shows what the loop reads while parked.
+    controller = model.Controller(settle_cycles=1000, park_cycles=1, free_cycles=20, powerup_length=32,
+                                  margin_length=256, powerup_limit=13, margin_limit=102)
+    fuse_k, _ = model.read_schedule(controller, [1.25], 32, 1)
+    counted = np.where(np.arange(fuse_k.shape[1]) < 1000, 0, -1)
+    loop = ideal_loop()
+    default = model.run(loop, fuse_k, counted, model.nominal_parts(1))[0, 0]
+    loop.park_charge = 0.5 * IREF * model.PERIOD
+    halved = model.run(loop, fuse_k, counted, model.nominal_parts(1))[0, 0]
+    if abs(default - 400) > 1 or abs(halved - 200) > 1:
+        failed.append("park leg at k = 1 must count 400 of 1000, at half the current 200: %d and %d" % (default, halved))
+
+
+def check_supply_wave(failed):
+    # a wave starting 3 ns before the edge of cycle 4, one pulse of 160 ns
+    wave = 1e3 * model.square_wave(9, 157e-9, 160e-9, 2e-9, 1, 0.1)
+    expected = [0, 0, 0, -2.5, -50, -45, 50, 47.5, 0]
+    if not np.allclose(wave, expected, atol=1e-6):
+        failed.append("square wave means %s mV, expected %s" % (np.round(wave, 3).tolist(), expected))
+
+    controller = CONTROLLER
+    fuse = controller.park_cycles + controller.free_cycles + controller.margin_length
+    waves = 1e3 * bench.supply_waves(controller)
+    start = controller.settle_cycles + fuse
+    if len(waves) != controller.settle_cycles + 3 * fuse:
+        failed.append("supply waves last %d cycles, the read %d" % (len(waves), controller.settle_cycles + 3 * fuse))
+    elif not (np.all(waves[:start - 1] == 0) and np.isclose(waves[start - 1], -2.5)
+              and np.allclose(waves[start:start + 4], [-50, -45, 50, 45]) and np.all(waves[start + fuse - 1:start + fuse] == 0)
+              and np.isclose(waves[start + fuse - 2], 47.5) and np.isclose(waves[start + fuse], -48.75)
+              and np.isclose(waves[start + fuse + 8], -50) and np.isclose(waves[start + fuse + 9], 35)
+              and np.isclose(waves[start + fuse + 10], 50)):
+        failed.append("supply waves: fuse 0 clean, the locked wave from fuse 1 and the free one from fuse 2: %s"
+                      % np.round(waves[start - 2:start + 6], 2).tolist())
+
+
+def check_supply_shift(failed):
+    # 50 %/V of slope: +0.1 V over one fuse adds 5 %, 5 counts of 102, and -0.2 V takes 10
+    loop = ideal_loop()
+    loop.supply_slope = 0.5
+    fuse = CONTROLLER.park_cycles + CONTROLLER.free_cycles + CONTROLLER.margin_length
+    cycles = CONTROLLER.settle_cycles + 3 * fuse
+    for first, second in ((0.1, -0.2), (-0.2, 0.1)):
+        supply = np.zeros(cycles)
+        supply[CONTROLLER.settle_cycles + fuse:CONTROLLER.settle_cycles + 2 * fuse] = first
+        supply[CONTROLLER.settle_cycles + 2 * fuse:] = second
+        shifts = model.supply_shift(loop, CONTROLLER, [1.0, 1.0, 1.0], supply)
+        expected = [0, 102.4 * 0.5 * abs(first), 102.4 * 0.5 * abs(second)]
+        if np.any(np.abs(shifts - expected) > 1) or shifts.max() != max(shifts[1], shifts[2]):
+            failed.append("supply steps of %g and %g V must shift the counts by %s: %s"
+                          % (first, second, np.round(expected, 1).tolist(), shifts.tolist()))
+    moved = model.margin_read(loop, CONTROLLER, [1.0], model.nominal_parts(1), supply=np.full(CONTROLLER.settle_cycles + fuse, 0.1))
+    clean = model.margin_read(loop, CONTROLLER, [1.0], model.nominal_parts(1))
+    if not 4 <= moved[0, 0] - clean[0, 0] <= 6:
+        failed.append("a higher supply with a positive slope must raise the count by 5: %d to %d" % (clean[0, 0], moved[0, 0]))
+    if not fails(model.supply_shift, loop, CONTROLLER, [1.0, 1.0, 1.0], np.zeros(cycles - 1)):
+        failed.append("a supply wave shorter than the read must fail")
+
+
 def check_ratio_error(failed):
     loop = ideal_loop(2.55)
     worst, errors = model.ratio_error_pct(loop, CONTROLLER, K, 4096)
@@ -133,8 +194,8 @@ def check_figures(failed):
     if not (np.allclose(charges, [1.09e-12, 1.10e-12, 1.11e-12], rtol=1e-5)
             and np.allclose(extras, [-5e-15, 10e-15, 20e-15], atol=1e-18) and np.allclose(leads, 0.46, rtol=1e-5)):
         failed.append("packet run: charges %s, runs %s, leads %s" % (charges, extras, leads))
-    for broken in (text.replace("q_b_1 ", "q_x_1 "), text.replace("5.610000e-12", "5.61.0e-12"),
-                   text.replace("5.610000e-12", "nan")):
+    for broken in (text.replace("q_b_1 ", "q_x_1 "), text.replace("ifuse_2 ", "ifuse "),
+                   text.replace("1.035000e-12", "1.03.5000e-12"), text.replace("1.035000e-12", "nan")):
         if broken == text:
             failed.append("packet case lacks the line that the test breaks")
         elif not fails(bench.packet_results, broken):
@@ -190,6 +251,12 @@ def check_bias_and_fit(failed):
     mismatch = bench.mismatch_results((CASES / "model_mismatch.log").read_text())
     offsets = np.array([-9, 5, -21, 13, -1, 31]) * 1e-3
     loop = bench.fit(bias, packet, mismatch, offsets)
+    printed = io.StringIO()
+    with contextlib.redirect_stdout(printed):
+        bench.report(loop, bias)
+    units = bench.read_figures(printed.getvalue(), ["packet_units"], "report")["packet_units"]
+    if abs(units - 2.75) > 1e-3:
+        failed.append("packet of 1.1 pC against I_ref of 10 uA must print 2.75 units: %.4g" % units)
     expected = {"packet_charge": 1.10e-12, "run_charge": 10e-15, "lead": 0.46, "fuse_slope": -0.01,
                 "packet_slope": 0.02 / (0.3 * 1.10), "supply_slope": 0.02 / 1.1, "c_hold": 9.05e-12,
                 "decision_noise": 9.1e-5, "offset_mean": 5e-3, "offset_sigma": np.sqrt(324.8e-6 + 57e-6)}
@@ -221,7 +288,8 @@ def check_controller(failed):
 
 def main():
     failed = []
-    checks = [check_ideal, check_packet_size, check_offset_sign, check_supply, check_ratio_error, check_margin_errors,
+    checks = [check_ideal, check_packet_size, check_offset_sign, check_supply, check_park, check_supply_wave,
+              check_supply_shift, check_ratio_error, check_margin_errors,
               check_noise, check_figures, check_comparator, check_bias_and_fit, check_simulate, check_controller]
     for check in checks:
         check(failed)
