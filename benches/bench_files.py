@@ -1,7 +1,7 @@
 """Writes the bench copies of the controller timing and the reference resistor.
 
 The controller's sequence lengths live in rtl/cinfuse_ctrl.sv and the
-reference units in the ref_leg netlist. The benches include what this script
+units of the R_ref leg in the ref_leg netlist. The benches include what this script
 writes into build/bench, so neither is typed twice.
 """
 import re
@@ -23,15 +23,37 @@ def read_timing(rtl_text):
 
 
 def read_reference_units(netlist_text):
+    """Units of the R_ref leg alone, traced from the select that rsel drives down to vss.
+
+    ref_leg also holds R_ver, and may hold a park copy and dummy units, so
+    counting every resistor in it would scale every bench fuse wrongly.
+    """
     body = re.search(r"^\.subckt ref_leg .*?^\.ends", netlist_text, re.M | re.S)
     if body is None:
         raise ValueError("no ref_leg subcircuit in the netlist")
-    units = re.findall(r"^X\S+\s+\S+\s+\S+\s+\S+\s+(sky130_fd_pr__res_\S+)\s+L=(\S+)", body.group(0), re.M)
+    text = re.sub(r"\n\+", " ", body.group(0))
+    selects = re.findall(r"^X\S+\s+(\S+)\s+rsel\s+(\S+)\s+\S+\s+sky130_fd_pr__nfet\S*", text, re.M)
+    if len(selects) != 1:
+        raise ValueError("ref_leg has %d selects on rsel, not one" % len(selects))
+    resistors = re.findall(r"^X(\S+)\s+(\S+)\s+(\S+)\s+\S+\s+(sky130_fd_pr__res_\S+)\s+L=(\S+)", text, re.M)
+
+    # WALK THE CHAIN
+    net = selects[0][1]
+    units = []
+    used = set()
+    while net != "vss":
+        steps = [r for r in resistors if r[0] not in used and net in (r[1], r[2])]
+        if len(steps) != 1:
+            raise ValueError("the R_ref chain has %d ways on from %s" % (len(steps), net))
+        name, first, second, model, length = steps[0]
+        used.add(name)
+        units.append((model, float(length)))
+        net = second if net == first else first
     if not units:
-        raise ValueError("no kit resistor in ref_leg")
+        raise ValueError("no kit resistor in the R_ref leg")
     if len(set(units)) != 1:
-        raise ValueError("ref_leg units differ: %s" % sorted(set(units)))
-    return units[0][0], float(units[0][1]), len(units)
+        raise ValueError("R_ref units differ: %s" % sorted(set(units)))
+    return units[0][0], units[0][1], len(units)
 
 
 def timing_inc(values, source):

@@ -5,15 +5,19 @@ vdd vdd 0 {vdd}
 ib vdd vg 5u
 ven enin 0 {vdd}
 ren enin en 50
+vrs rsin 0 {vdd}
+rrs rsin rsel 50
+vvs vsin 0 0
+rvs vsin vsel 50
 
 * BIAS CORE
 xrep vg en vdd 0 replica_bias
 xfol vg dfuse bl dref rn 0 follower_pair
-xref rn vdd 0 ref_leg
+xref rn rsel vsel 0 ref_leg
 xcol bl park s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 s15
 + f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 f11 f12 f13 f14 f15 0 fuse_column
-xpm vdd 0 vg dfuse dref hold ipk icn vth pmirror
-xcap hold vth 0 vdd hold_caps
+xpm vdd 0 vg dfuse dref hold ipk icn vth vsel rsel pmirror
+xcap hold vth en 0 vdd hold_caps
 
 * FUSE 7 SELECTED, 15 UNSELECTED CELLS LEAK
 vpark park 0 0

@@ -45,6 +45,10 @@ vsingle single_s 0 {single*vdd}
 rsingle single_s single 50
 vmargin margin_s 0 {margin*vdd}
 rmargin margin_s margin 50
+vverify verify_s 0 {verify*vdd}
+rverify verify_s verify 50
+vconfirm confirm_s 0 {confirm*vdd}
+rconfirm confirm_s confirm 50
 va3 a3_s 0 {int(addr/8)*vdd}
 ra3 a3_s addr3 50
 va2 a2_s 0 {(int(addr/4)-2*int(addr/8))*vdd}
@@ -55,10 +59,12 @@ va0 a0_s 0 {(addr-2*int(addr/2))*vdd}
 ra0 a0_s addr0 50
 
 * DUT
-xdut vdd_dut 0 ibias clk rst_n start single addr3 addr2 addr1 addr0 margin
+xdut vdd_dut 0 ibias clk rst_n start single addr3 addr2 addr1 addr0 margin verify confirm
 + f15 f14 f13 f12 f11 f10 f9 f8 f7 f6 f5 f4 f3 f2 f1 f0
 + data15 data14 data13 data12 data11 data10 data9 data8 data7 data6 data5 data4 data3 data2 data1 data0
-+ count8 count7 count6 count5 count4 count3 count2 count1 count0 busy done cinfuse
++ count8 count7 count6 count5 count4 count3 count2 count1 count0 busy done
++ marginal15 marginal14 marginal13 marginal12 marginal11 marginal10 marginal9 marginal8
++ marginal7 marginal6 marginal5 marginal4 marginal3 marginal2 marginal1 marginal0 cinfuse
 
 * OUTPUT LOADS
 cd15 data15 0 5f
@@ -77,6 +83,22 @@ cd3 data3 0 5f
 cd2 data2 0 5f
 cd1 data1 0 5f
 cd0 data0 0 5f
+cm15 marginal15 0 5f
+cm14 marginal14 0 5f
+cm13 marginal13 0 5f
+cm12 marginal12 0 5f
+cm11 marginal11 0 5f
+cm10 marginal10 0 5f
+cm9 marginal9 0 5f
+cm8 marginal8 0 5f
+cm7 marginal7 0 5f
+cm6 marginal6 0 5f
+cm5 marginal5 0 5f
+cm4 marginal4 0 5f
+cm3 marginal3 0 5f
+cm2 marginal2 0 5f
+cm1 marginal1 0 5f
+cm0 marginal0 0 5f
 
 * FUSES
 * Each bench-model fuse is k times R_ref, read from the operating current of

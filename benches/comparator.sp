@@ -28,7 +28,9 @@ rinn srcn inn 1k
 cinn inn 0 5p
 
 * COMPARATOR CHAIN
-xclkbuf clk vdd 0 ck clkbuf
+xclkbuf clk ckon vdd 0 ck clkbuf
+vckon ckon_s 0 {vdd}
+rckon ckon_s ckon 50
 xstrongarm inp inn ck vdd 0 sb rb strongarm
 xlatch sb rb vdd 0 q qb sr_latch
 xretime q ck rstb vdd 0 b bb retime

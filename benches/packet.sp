@@ -40,23 +40,27 @@ Rbb5 bb5_top bb5 50
 ibias vdd vg 5u
 ven enin 0 {vdd}
 ren enin en 50
+vrs rsin 0 {vdd}
+rrs rsin rsel 50
+vvs vsin 0 0
+rvs vsin vsel 50
 xrep vg en vdd vss replica_bias
 xfol_a vg dfuse_a bl_a dref_a rn_a vss follower_pair
-xbl_a bl_a vdd vss ref_leg
-xrn_a rn_a vdd vss ref_leg
-xma vdd vss vg dfuse_a dref_a ipk3m_m ipk5m_m icn3m icn5m pmirror
+xbl_a bl_a rsel vsel vss ref_leg
+xrn_a rn_a rsel vsel vss ref_leg
+xma vdd vss vg dfuse_a dref_a ipk3m_m ipk5m_m icn3m icn5m vsel rsel pmirror
 xfol_b vg dfuse_b bl_b dref_b rn_b vss follower_pair
-xbl_b bl_b vdd vss ref_leg
-xrn_b rn_b vdd vss ref_leg
-xmb vdd vss vg dfuse_b dref_b ipk3l_m ipk5l_m icn3l icn5l pmirror
+xbl_b bl_b rsel vsel vss ref_leg
+xrn_b rn_b rsel vsel vss ref_leg
+xmb vdd vss vg dfuse_b dref_b ipk3l_m ipk5l_m icn3l icn5l vsel rsel pmirror
 xfol_c vg dfuse_c bl_c dref_c rn_c vss follower_pair
-xbl_c bl_c vdd vss ref_leg
-xrn_c rn_c vdd vss ref_leg
-xmc vdd vss vg dfuse_c dref_c ipk3h_m ipk5h_m icn3h icn5h pmirror
+xbl_c bl_c rsel vsel vss ref_leg
+xrn_c rn_c rsel vsel vss ref_leg
+xmc vdd vss vg dfuse_c dref_c ipk3h_m ipk5h_m icn3h icn5h vsel rsel pmirror
 xfol_d vg dfuse_d bl_d dref_d rn_d vss follower_pair
-xbl_d bl_d vdd vss ref_leg
-xrn_d rn_d vdd vss ref_leg
-xmd vdd vss vg dfuse_d dref_d ipkl_m ipkc_m icnl icnc pmirror
+xbl_d bl_d rsel vsel vss ref_leg
+xrn_d rn_d rsel vsel vss ref_leg
+xmd vdd vss vg dfuse_d dref_d ipkl_m ipkc_m icnl icnc vsel rsel pmirror
 
 * PACKETS WITH HOLD AT VTH, 0.75 V AND 1.25 V
 * hold from a source through 100 ohm, within 3 mV of its level
@@ -135,7 +139,9 @@ Rinn inn_top inn {rin}
 Cinn inn 0 {cin}
 
 * chain
-xclkbuf clk vdd vss ck clkbuf
+xclkbuf clk ckon vdd vss ck clkbuf
+vckon ckon_s 0 {vdd}
+rckon ckon_s ckon 50
 xstrongarm inp inn ck vdd vss sb rb strongarm
 xlatch sb rb vdd vss q qb sr_latch
 xretime q ck rstb vdd vss bc bbc retime

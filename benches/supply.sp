@@ -1,6 +1,6 @@
 cinfuse supply bench: margin reads at 1.0, clean and under a 100 mV supply square wave
 
-.param tramp=0.4u trst=0.6u tstart=0.82u single=0 margin=1 addr=2
+.param tramp=0.4u trst=0.6u tstart=0.82u single=0 margin=1 addr=2 verify=0 confirm=0
 .include $ROOT/benches/cinfuse_bench.inc
 
 .control

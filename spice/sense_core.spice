@@ -1,8 +1,8 @@
 * cinfuse sense core: followers, mirrors, packet and comparator
 
-.subckt sense_core vg bl rn hold vth ck b bb sb rb vdd vss
+.subckt sense_core vg bl rn hold vth ck b bb sb rb ver verb vdd vss
 xfollower vg dfuse bl dref rn vss follower_pair
-xmirror vdd vss vg dfuse dref hold ipk icn vth pmirror
+xmirror vdd vss vg dfuse dref hold ipk icn vth ver verb pmirror
 * the regulator's sense input joins dump here, where a bench can break the loop
 xpacket ipk icn vth hold b bb vdd vss dump dump packet
 xcompare hold vth ck vdd vss sb rb strongarm

@@ -42,6 +42,12 @@ def check_bench_files(failed):
         failed.append("bench_files: unequal reference units must fail")
     if not raises(bench_files.read_reference_units, netlist.replace(".subckt ref_leg", ".subckt other")):
         failed.append("bench_files: a netlist without ref_leg must fail")
+    without = re.sub(r"^XM1 .*\n", "", netlist, flags=re.M)
+    if not raises(bench_files.read_reference_units, without):
+        failed.append("bench_files: a ref_leg without an R_ref select must fail")
+    branched = netlist.replace("XRDM1 dummy vss", "XRDM1 rf1 vss")
+    if not raises(bench_files.read_reference_units, branched):
+        failed.append("bench_files: a unit hung on the R_ref chain must fail")
 
     with tempfile.TemporaryDirectory() as folder:
         bench_files.main(CASES / "ctrl_timing.sv", CASES / "ref_leg_units.spice", folder)
@@ -121,7 +127,7 @@ def main():
 
     for line in failed:
         print("FAIL", line)
-    print("bench scripts: %d of 21 checks failed" % len(failed))
+    print("bench scripts: %d of 23 checks failed" % len(failed))
     return 1 if failed else 0
 
 

@@ -13,12 +13,14 @@ C {iopin.sym} -300 200 0 0 {name=p6 lab=hold}
 C {iopin.sym} -300 240 0 0 {name=p7 lab=ipk}
 C {iopin.sym} -300 280 0 0 {name=p8 lab=icn}
 C {iopin.sym} -300 320 0 0 {name=p9 lab=vth}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=M1 W=64 L=4 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {iopin.sym} -300 360 0 0 {name=p10 lab=ver}
+C {iopin.sym} -300 400 0 0 {name=p11 lab=verb}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=M1 W=32 L=4 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 30 0 0 {name=l0_D sig_type=std_logic lab=af}
 C {lab_pin.sym} -20 0 0 0 {name=l0_G sig_type=std_logic lab=dfuse}
 C {lab_pin.sym} 20 -30 0 0 {name=l0_S sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 0 0 0 {name=l0_B sig_type=std_logic lab=vdd}
-T {fuse master, L=4 for output resistance} 60 -50 0 0 0.2 0.2 {}
+T {fuse master, first half, L=4 for output resistance} 60 -50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 440 0 0 0 {name=M2 W=64 L=0.5 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 460 30 0 0 {name=l1_D sig_type=std_logic lab=dfuse}
 C {lab_pin.sym} 420 0 0 0 {name=l1_G sig_type=std_logic lab=vcp}
@@ -36,12 +38,12 @@ C {lab_pin.sym} 1340 30 0 0 {name=l3_D sig_type=std_logic lab=hold}
 C {lab_pin.sym} 1300 0 0 0 {name=l3_G sig_type=std_logic lab=vcp}
 C {lab_pin.sym} 1340 -30 0 0 {name=l3_S sig_type=std_logic lab=ah}
 C {lab_pin.sym} 1340 0 0 0 {name=l3_B sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 260 0 0 {name=M5 W=64 L=4 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 260 0 0 {name=M5 W=32 L=4 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 290 0 0 {name=l4_D sig_type=std_logic lab=ar}
 C {lab_pin.sym} -20 260 0 0 {name=l4_G sig_type=std_logic lab=dref}
 C {lab_pin.sym} 20 230 0 0 {name=l4_S sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 260 0 0 {name=l4_B sig_type=std_logic lab=vdd}
-T {reference master} 60 210 0 0 0.2 0.2 {}
+T {reference master, first half} 60 210 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 440 260 0 0 {name=M6 W=64 L=0.5 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 460 290 0 0 {name=l5_D sig_type=std_logic lab=dref}
 C {lab_pin.sym} 420 260 0 0 {name=l5_G sig_type=std_logic lab=vcp}
@@ -106,7 +108,7 @@ C {sky130_fd_pr/res_high_po_0p69.sym} 1320 1040 0 0 {name=RRC0 L=9.35 model=res_
 C {lab_pin.sym} 1320 1010 0 0 {name=l19_P sig_type=std_logic lab=pb}
 C {lab_pin.sym} 1320 1070 0 0 {name=l19_M sig_type=std_logic lab=rc1}
 C {lab_pin.sym} 1300 1040 0 0 {name=l19_B sig_type=std_logic lab=vss}
-T {R_c = 3 units, master V_SD near 0.25 V} 1380 990 0 0 0.2 0.2 {}
+T {R_c = 3 units, master V_SD near 0.31 V at every corner} 1380 990 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p69.sym} 0 1300 0 0 {name=RRC1 L=9.35 model=res_high_po_0p69 spiceprefix=X mult=1}
 C {lab_pin.sym} 0 1270 0 0 {name=l20_P sig_type=std_logic lab=rc1}
 C {lab_pin.sym} 0 1330 0 0 {name=l20_M sig_type=std_logic lab=rc2}
@@ -136,3 +138,37 @@ C {sky130_fd_pr/res_high_po_0p69.sym} 880 1560 0 0 {name=RRB4 L=9.35 model=res_h
 C {lab_pin.sym} 880 1530 0 0 {name=l26_P sig_type=std_logic lab=rb4}
 C {lab_pin.sym} 880 1590 0 0 {name=l26_M sig_type=std_logic lab=vss}
 C {lab_pin.sym} 860 1560 0 0 {name=l26_B sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1820 0 0 {name=M1B W=32 L=4 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 20 1850 0 0 {name=lh1_D sig_type=std_logic lab=af}
+C {lab_pin.sym} -20 1820 0 0 {name=lh1_G sig_type=std_logic lab=gf}
+C {lab_pin.sym} 20 1790 0 0 {name=lh1_S sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 20 1820 0 0 {name=lh1_B sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 440 1820 0 0 {name=M5B W=32 L=4 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 460 1850 0 0 {name=lh2_D sig_type=std_logic lab=ar}
+C {lab_pin.sym} 420 1820 0 0 {name=lh2_G sig_type=std_logic lab=gr}
+C {lab_pin.sym} 460 1790 0 0 {name=lh2_S sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 460 1820 0 0 {name=lh2_B sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 880 1820 0 0 {name=MSF W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 900 1850 0 0 {name=lh3_D sig_type=std_logic lab=gf}
+C {lab_pin.sym} 860 1820 0 0 {name=lh3_G sig_type=std_logic lab=ver}
+C {lab_pin.sym} 900 1790 0 0 {name=lh3_S sig_type=std_logic lab=dfuse}
+C {lab_pin.sym} 900 1820 0 0 {name=lh3_B sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 1320 1820 0 0 {name=MPF W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1340 1850 0 0 {name=lh4_D sig_type=std_logic lab=gf}
+C {lab_pin.sym} 1300 1820 0 0 {name=lh4_G sig_type=std_logic lab=verb}
+C {lab_pin.sym} 1340 1790 0 0 {name=lh4_S sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1340 1820 0 0 {name=lh4_B sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 880 2080 0 0 {name=MSR W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 900 2110 0 0 {name=lh5_D sig_type=std_logic lab=gr}
+C {lab_pin.sym} 860 2080 0 0 {name=lh5_G sig_type=std_logic lab=ver}
+C {lab_pin.sym} 900 2050 0 0 {name=lh5_S sig_type=std_logic lab=dref}
+C {lab_pin.sym} 900 2080 0 0 {name=lh5_B sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 1320 2080 0 0 {name=MPR W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1340 2110 0 0 {name=lh6_D sig_type=std_logic lab=gr}
+C {lab_pin.sym} 1300 2080 0 0 {name=lh6_G sig_type=std_logic lab=verb}
+C {lab_pin.sym} 1340 2050 0 0 {name=lh6_S sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1340 2080 0 0 {name=lh6_B sig_type=std_logic lab=vdd}
+T {second half of the fuse master, off in a verify read} 60 1770 0 0 0.2 0.2 {}
+T {second half of the reference master} 500 1770 0 0 0.2 0.2 {}
+T {gate pass, on in a normal read; gate only, so no DC drop} 940 1770 0 0 0.2 0.2 {}
+T {gate pull-up, on in a verify read} 1380 1770 0 0 0.2 0.2 {}

@@ -22,6 +22,8 @@ C {iopin.sym} -300 560 0 0 {name=p15 lab=i14}
 C {iopin.sym} -300 600 0 0 {name=p16 lab=i15}
 C {iopin.sym} -300 640 0 0 {name=p17 lab=ipark}
 C {iopin.sym} -300 680 0 0 {name=p18 lab=ien}
+C {iopin.sym} -300 700 0 0 {name=p39 lab=irsel}
+C {iopin.sym} -300 710 0 0 {name=p40 lab=ivsel}
 C {iopin.sym} -300 720 0 0 {name=p19 lab=vdd}
 C {iopin.sym} -300 760 0 0 {name=p20 lab=vss}
 C {iopin.sym} -300 800 0 0 {name=p21 lab=o0}
@@ -42,6 +44,8 @@ C {iopin.sym} -300 1360 0 0 {name=p35 lab=o14}
 C {iopin.sym} -300 1400 0 0 {name=p36 lab=o15}
 C {iopin.sym} -300 1440 0 0 {name=p37 lab=opark}
 C {iopin.sym} -300 1480 0 0 {name=p38 lab=oen}
+C {iopin.sym} -300 1520 0 0 {name=p41 lab=orsel}
+C {iopin.sym} -300 1560 0 0 {name=p42 lab=ovsel}
 C {sky130_stdcells/buf_1.sym} 0 0 0 0 {name=x0 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
 C {lab_pin.sym} -40 0 0 0 {name=l0_A sig_type=std_logic lab=i0}
 C {lab_pin.sym} 40 0 0 0 {name=l0_X sig_type=std_logic lab=o0}
@@ -97,3 +101,10 @@ C {lab_pin.sym} 40 1040 0 0 {name=l16_X sig_type=std_logic lab=opark}
 C {sky130_stdcells/buf_1.sym} 440 1040 0 0 {name=xen VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
 C {lab_pin.sym} 400 1040 0 0 {name=l17_A sig_type=std_logic lab=ien}
 C {lab_pin.sym} 480 1040 0 0 {name=l17_X sig_type=std_logic lab=oen}
+C {sky130_stdcells/buf_1.sym} 880 1040 0 0 {name=xrsel VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} 840 1040 0 0 {name=l18_A sig_type=std_logic lab=irsel}
+C {lab_pin.sym} 920 1040 0 0 {name=l18_X sig_type=std_logic lab=orsel}
+C {sky130_stdcells/buf_1.sym} 1320 1040 0 0 {name=xvsel VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} 1280 1040 0 0 {name=l19_A sig_type=std_logic lab=ivsel}
+C {lab_pin.sym} 1360 1040 0 0 {name=l19_X sig_type=std_logic lab=ovsel}
+T {reference selects and the mirror master switches} 940 990 0 0 0.2 0.2 {}
