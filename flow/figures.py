@@ -10,6 +10,12 @@ DERATES = {"-early": 0.95, "-late": 1.05}
 # counts as not found.
 SLACK_LIMIT_NS = 1000.0
 
+# Read power is taken at the flow's slow corner (ss, 1.60 V, -40 C), with the
+# flow's default switching activity at the 25 MHz clock of the SDC.
+POWER_SECTION = "finish report_power"
+POWER_CORNER = "slow"
+POWER_COLUMNS = ("internal", "switching", "leakage")
+
 
 class FigureError(Exception):
     pass
@@ -90,6 +96,72 @@ def count_drc(path):
     return count
 
 
+# FINAL REPORT POWER
+# ORFS writes one report_power table a corner into the finish report, each
+# headed "Corner: NAME", with powers in watts to three digits. The parts must
+# add up to the total within that rounding.
+def power_section(path):
+    lines = read_lines(path)
+    starts = [number for number, line in enumerate(lines) if line.strip() == POWER_SECTION]
+    if not starts:
+        raise FigureError(f"{path}: no {POWER_SECTION} section")
+    if len(starts) > 1:
+        raise FigureError(f"{path}:{starts[1] + 1}: second {POWER_SECTION} section")
+    section = []
+    for number in range(starts[0] + 1, len(lines)):
+        if lines[number].startswith("===="):
+            break
+        section.append((number + 1, lines[number]))
+    return section
+
+
+def corner_table(path, section, corner):
+    tables = {}
+    current = None
+    for number, line in section:
+        fields = line.split()
+        if fields[:1] == ["Corner:"]:
+            if len(fields) != 2:
+                raise FigureError(f"{path}:{number}: unparsed corner line: {line.strip()}")
+            current = fields[1]
+            if current in tables:
+                raise FigureError(f"{path}:{number}: second power table for {current}")
+            tables[current] = []
+        elif current is not None:
+            tables[current].append((number, line))
+    if corner not in tables:
+        raise FigureError(f"{path}: no power table for corner {corner}")
+    return tables[corner]
+
+
+def read_power_uw(path):
+    table = corner_table(path, power_section(path), POWER_CORNER)
+    if not any(line.split()[-2:] == ["Power", "(Watts)"] for _, line in table):
+        raise FigureError(f"{path}: power table for {POWER_CORNER} is not in watts")
+    totals = [(number, line) for number, line in table if line.split()[:1] == ["Total"]]
+    if not totals:
+        raise FigureError(f"{path}: no Total row for {POWER_CORNER}")
+    if len(totals) > 1:
+        raise FigureError(f"{path}:{totals[1][0]}: second Total row for {POWER_CORNER}")
+    number, line = totals[0]
+    where = f"{path}:{number}"
+    fields = line.split()
+    if len(fields) != 6 or fields[5] != "100.0%":
+        raise FigureError(f"{where}: unparsed Total row: {line.strip()}")
+    try:
+        values = [float(text) for text in fields[1:5]]
+    except ValueError:
+        raise FigureError(f"{where}: power is not a number: {line.strip()}")
+    if not all(math.isfinite(value) and value >= 0 for value in values):
+        raise FigureError(f"{where}: power out of range: {line.strip()}")
+    *parts, total = values
+    if total <= 0:
+        raise FigureError(f"{where}: no power in the Total row")
+    if abs(sum(parts) - total) > 0.01 * total:
+        raise FigureError(f"{where}: {', '.join(POWER_COLUMNS)} do not add up to the total")
+    return total * 1e6
+
+
 # DERATE OF THE FINAL SESSION
 def check_derate(path):
     found = {}
@@ -108,10 +180,10 @@ def check_derate(path):
 
 
 def main(arguments):
-    if len(arguments) != 3:
-        print("usage: figures.py FIGURES_REPORT DRC_REPORT FINAL_SDC", file=sys.stderr)
+    if len(arguments) != 4:
+        print("usage: figures.py FIGURES_REPORT DRC_REPORT FINAL_SDC FINAL_REPORT", file=sys.stderr)
         return 2
-    figures_path, drc_path, sdc_path = arguments
+    figures_path, drc_path, sdc_path, final_path = arguments
     errors = []
     lines = []
 
@@ -146,6 +218,12 @@ def main(arguments):
         errors.append(f"{figures_path}: no antenna_nets line")
     if drc_count is not None and antenna_nets is not None:
         lines.append(f"violations = {drc_count + antenna_nets}")
+
+    # POWER FIGURE
+    try:
+        lines.append(f"read_power_uw = {read_power_uw(final_path):.1f}")
+    except FigureError as error:
+        errors.append(str(error))
 
     for message in errors:
         print(f"figures: {message}", file=sys.stderr)

@@ -15,4 +15,5 @@ flow:
 	  $(CTRL_WORK)/logs/$(CTRL_STAGES)/6_report.log > flow.log 2>&1 \
 	  || { tail -n 20 flow.log; echo "flow failed, see build/flow/flow.log"; exit 1; }
 	python3 flow/figures.py $(CTRL_WORK)/reports/$(CTRL_STAGES)/6_figures.rpt \
-	  $(CTRL_WORK)/reports/$(CTRL_STAGES)/6_drc.rpt $(CTRL_WORK)/results/$(CTRL_STAGES)/6_1_fill.sdc
+	  $(CTRL_WORK)/reports/$(CTRL_STAGES)/6_drc.rpt $(CTRL_WORK)/results/$(CTRL_STAGES)/6_1_fill.sdc \
+	  $(CTRL_WORK)/reports/$(CTRL_STAGES)/6_finish.rpt

@@ -15,14 +15,20 @@ module cinfuse_ctrl (
     input  logic        single,
     input  logic [3:0]  addr,
     input  logic        margin,
+    input  logic        verify,
+    input  logic        confirm,
     input  logic        b,
     output logic        en,
     output logic        park,
+    output logic        rsel,
+    output logic        vsel,
+    output logic        ckon,
     output logic [15:0] sel,
     output logic [15:0] data,
     output logic [8:0]  count,
     output logic        busy,
-    output logic        done
+    output logic        done,
+    output logic [15:0] marginal
 );
 
     // SEQUENCE TIMING
@@ -33,6 +39,8 @@ module cinfuse_ctrl (
     localparam int MARGIN_LENGTH  = 256;
     localparam int POWERUP_LIMIT  = 13;
     localparam int MARGIN_LIMIT   = 102;
+    localparam int POWERUP_BAND   = 2;     // marginal counts either side of the limit
+    localparam int MARGIN_BAND    = 4;
 
     typedef enum logic [2:0] {
         IDLE,
@@ -47,11 +55,16 @@ module cinfuse_ctrl (
     logic [3:0]  fuse;
     logic [3:0]  last;
     logic        margin_read;
+    logic        confirm_read;
+    logic        rereading;             // margin re-read of a marginal power-up fuse
+    logic        long_count;
     logic [2:0]  start_sync;            // two synchroniser flops, one for the edge
     logic        start_rise;
     logic [8:0]  tally;                 // steered bits of the fuse being read
     logic [8:0]  count_next;
     logic        blown;
+    logic        near;                  // count within the marginal band
+    logic [8:0]  near_low, near_high;
 
     // START SYNCHRONISER
     always_ff @(posedge clk or negedge rst_n) begin
@@ -63,10 +76,21 @@ module cinfuse_ctrl (
 
     assign start_rise = start_sync[1] & ~start_sync[2];
 
+    // CLOCK GATE ENABLE
+    // The gate opens on start itself, since the synchroniser sees nothing
+    // until the clock runs, and stays open until the synchroniser has flushed.
+    // rst_n is in the term so that a start pad left unknown in reset cannot
+    // make the enable unknown. No flop needs the clock while rst_n is low.
+    assign ckon = rst_n & (start | busy | (|start_sync));
+
     // COUNT AND COMPARE
+    assign long_count = margin_read | rereading;
     assign count_next = tally + {8'd0, b};
-    assign blown = margin_read ? (count_next < 9'(MARGIN_LIMIT))
-                               : (count_next < 9'(POWERUP_LIMIT));
+    assign blown = long_count ? (count_next < 9'(MARGIN_LIMIT))
+                              : (count_next < 9'(POWERUP_LIMIT));
+    assign near_low  = long_count ? 9'(MARGIN_LIMIT - MARGIN_BAND) : 9'(POWERUP_LIMIT - POWERUP_BAND);
+    assign near_high = long_count ? 9'(MARGIN_LIMIT + MARGIN_BAND) : 9'(POWERUP_LIMIT + POWERUP_BAND);
+    assign near = count_next >= near_low && count_next <= near_high;
 
     // READ SEQUENCE
     always_ff @(posedge clk or negedge rst_n) begin
@@ -76,10 +100,15 @@ module cinfuse_ctrl (
             fuse        <= '0;
             last        <= '0;
             margin_read <= 1'b0;
+            confirm_read <= 1'b0;
+            rereading   <= 1'b0;
             en          <= 1'b0;
             park        <= 1'b1;
+            rsel        <= 1'b1;
+            vsel        <= 1'b0;
             sel         <= '0;
             data        <= '0;
+            marginal    <= '0;
             tally       <= '0;
             count       <= '0;
             busy        <= 1'b0;
@@ -91,6 +120,10 @@ module cinfuse_ctrl (
                         fuse        <= single ? addr : 4'd0;
                         last        <= addr;
                         margin_read <= margin;
+                        confirm_read <= confirm;
+                        rereading   <= 1'b0;
+                        rsel        <= ~verify;
+                        vsel        <= verify;
                         timer       <= 8'(SETTLE_CYCLES - 1);
                         en          <= 1'b1;
                         busy        <= 1'b1;
@@ -124,7 +157,7 @@ module cinfuse_ctrl (
                 FREE: begin
                     if (timer == 0) begin
                         tally <= '0;
-                        timer <= margin_read ? 8'(MARGIN_LENGTH - 1) : 8'(POWERUP_LENGTH - 1);
+                        timer <= long_count ? 8'(MARGIN_LENGTH - 1) : 8'(POWERUP_LENGTH - 1);
                         state <= COUNT;
                     end else begin
                         timer <= timer - 1'b1;
@@ -132,24 +165,33 @@ module cinfuse_ctrl (
                 end
 
                 // count changes once a fuse, to keep its pins quiet during the read
+                // A marginal power-up fuse read with confirm goes back to PARK for
+                // a margin re-read. Only the re-read writes count and data, and the
+                // fuse keeps its marginal flag.
                 COUNT: begin
                     tally <= count_next;
                     if (timer == 0) begin
-                        count      <= count_next;
-                        data[fuse] <= blown;
-                        if (fuse == last) begin
-                            sel   <= '0;
-                            park  <= 1'b1;
-                            en    <= 1'b0;
-                            busy  <= 1'b0;
-                            done  <= 1'b1;
-                            state <= IDLE;
+                        sel  <= '0;
+                        park <= 1'b1;
+                        if (confirm_read && !margin_read && !rereading && near) begin
+                            rereading <= 1'b1;
+                            timer     <= 8'(PARK_CYCLES - 1);
+                            state     <= PARK;
                         end else begin
-                            fuse  <= fuse + 1'b1;
-                            sel   <= '0;
-                            park  <= 1'b1;
-                            timer <= 8'(PARK_CYCLES - 1);
-                            state <= PARK;
+                            count          <= count_next;
+                            data[fuse]     <= blown;
+                            marginal[fuse] <= near | rereading;
+                            rereading      <= 1'b0;
+                            if (fuse == last) begin
+                                en    <= 1'b0;
+                                busy  <= 1'b0;
+                                done  <= 1'b1;
+                                state <= IDLE;
+                            end else begin
+                                fuse  <= fuse + 1'b1;
+                                timer <= 8'(PARK_CYCLES - 1);
+                                state <= PARK;
+                            end
                         end
                     end else begin
                         timer <= timer - 1'b1;

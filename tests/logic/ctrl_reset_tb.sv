@@ -4,10 +4,10 @@
 module ctrl_reset_tb;
     logic        clk = 1'b0;
     logic        rst_n = 1'bx;
-    logic        start, single, margin, b;
+    logic        start, single, margin, verify, confirm, b;
     logic [3:0]  addr;
-    logic        en, park, busy, done;
-    logic [15:0] sel, data;
+    logic        en, park, rsel, vsel, ckon, busy, done;
+    logic [15:0] sel, data, marginal;
     logic [8:0]  count;
     int          unknowns = 0;
 
@@ -17,11 +17,11 @@ module ctrl_reset_tb;
 
     // COUNT UNKNOWN OUTPUT BITS
     task automatic check(input string phase);
-        logic [44:0] outputs;
+        logic [63:0] outputs;
         int          found;
-        outputs = {en, park, sel, data, count, busy, done};
+        outputs = {en, park, rsel, vsel, ckon, sel, data, count, busy, done, marginal};
         found = 0;
-        for (int i = 0; i < 45; i++)
+        for (int i = 0; i < 64; i++)
             if (outputs[i] !== 1'b0 && outputs[i] !== 1'b1)
                 found++;
         if (found != 0)
@@ -34,6 +34,8 @@ module ctrl_reset_tb;
         start = 1'bx;
         single = 1'bx;
         margin = 1'bx;
+        verify = 1'bx;
+        confirm = 1'bx;
         b = 1'bx;
         addr = 'x;
 
@@ -45,6 +47,8 @@ module ctrl_reset_tb;
         start = 1'b0;
         single = 1'b0;
         margin = 1'b0;
+        verify = 1'b0;
+        confirm = 1'b0;
         b = 1'b0;
         addr = 4'd0;
         #15 rst_n = 1'b1;

@@ -5,6 +5,8 @@ module loop_model (
     input  logic        clk,
     input  logic        en,
     input  logic        park,
+    input  logic        rsel,
+    input  logic        vsel,
     input  logic [15:0] sel,
     output logic        b
 );
@@ -37,12 +39,23 @@ module loop_model (
         return current;
     endfunction
 
+    // REFERENCE CURRENT OVER I_REF
+    // R_ver is 2 R_ref. The switched mirror masters scale the fuse copy and the
+    // packet alike, so the loop balances the line current against the selected leg.
+    function automatic real reference_current();
+        return (rsel === 1'b1 ? 1.0 : 0.0) + (vsel === 1'b1 ? 0.5 : 0.0);
+    endfunction
+
     // HALF-PERIOD CHARGE BALANCE
     // Both currents stop while en is low, because the replica bias then pulls the
-    // follower gates to ground.
+    // follower gates to ground. With no reference leg selected no packet flows.
     always @(posedge clk or negedge clk) begin
-        if (en === 1'b1)
-            hold += 0.5 * (line_current() - PACKET * b);
+        if (en === 1'b1) begin
+            if (reference_current() > 0.0)
+                hold += 0.5 * (line_current() / reference_current() - PACKET * b);
+            else
+                hold += 0.5 * line_current();
+        end
         if (hold > RAIL)
             hold = RAIL;
 
