@@ -11,7 +11,9 @@
 
 * SUPPLY
 vsup vdd 0 pwl(0 0 {tramp} {vdd})
-ibias vdd ibias 5u
+* The bias input has its own supply, so the vdd pin's current holds the IP alone.
+vbsup bsup 0 pwl(0 0 {tramp} {vdd})
+ibias bsup ibias 5u
 
 * SUPPLY SQUARE WAVES
 * Off unless a bench raises wave to 0.1. Fuse 1 is then read under a wave
@@ -35,27 +37,35 @@ vfree vdd_b vdd_c pulse(0 {wave} {t2} 2n 2n 363n 730n {n2})
 vfree_mid vdd_c vdd_dut pwl(0 0 {t2} 0 {t2+2n} {-wave/2} {t2+n2*730n} {-wave/2} {t2+n2*730n+2n} 0)
 
 * CLOCK AND INPUTS
+* A bench of two reads lowers start at tfall and raises it again at tnext,
+* where the mode inputs take their _next values. Both lie after the run
+* unless the bench moves them.
+.param tfall=0.5 tnext=1
+.param margin_next={margin} verify_next={verify} confirm_next={confirm} addr_next={addr}
 vclk clk_s 0 pulse(0 {vdd} 0 1n 1n 19n 40n)
 rclk clk_s clk 50
 vrst rst_s 0 pwl(0 0 {trst} 0 {trst+1n} {vdd})
 rrst rst_s rst_n 50
-vstart start_s 0 pwl(0 0 {tstart} 0 {tstart+1n} {vdd})
+vstart start_s 0 pwl(0 0 {tstart} 0 {tstart+1n} {vdd} {tfall} {vdd} {tfall+1n} 0 {tnext} 0 {tnext+1n} {vdd})
 rstart start_s start 50
 vsingle single_s 0 {single*vdd}
 rsingle single_s single 50
-vmargin margin_s 0 {margin*vdd}
+vmargin margin_s 0 pwl(0 {margin*vdd} {tnext-10n} {margin*vdd} {tnext-9n} {margin_next*vdd})
 rmargin margin_s margin 50
-vverify verify_s 0 {verify*vdd}
+vverify verify_s 0 pwl(0 {verify*vdd} {tnext-10n} {verify*vdd} {tnext-9n} {verify_next*vdd})
 rverify verify_s verify 50
-vconfirm confirm_s 0 {confirm*vdd}
+vconfirm confirm_s 0 pwl(0 {confirm*vdd} {tnext-10n} {confirm*vdd} {tnext-9n} {confirm_next*vdd})
 rconfirm confirm_s confirm 50
-va3 a3_s 0 {int(addr/8)*vdd}
+va3 a3_s 0 pwl(0 {int(addr/8)*vdd} {tnext-10n} {int(addr/8)*vdd} {tnext-9n} {int(addr_next/8)*vdd})
 ra3 a3_s addr3 50
-va2 a2_s 0 {(int(addr/4)-2*int(addr/8))*vdd}
+va2 a2_s 0 pwl(0 {(int(addr/4)-2*int(addr/8))*vdd} {tnext-10n} {(int(addr/4)-2*int(addr/8))*vdd}
++ {tnext-9n} {(int(addr_next/4)-2*int(addr_next/8))*vdd})
 ra2 a2_s addr2 50
-va1 a1_s 0 {(int(addr/2)-2*int(addr/4))*vdd}
+va1 a1_s 0 pwl(0 {(int(addr/2)-2*int(addr/4))*vdd} {tnext-10n} {(int(addr/2)-2*int(addr/4))*vdd}
++ {tnext-9n} {(int(addr_next/2)-2*int(addr_next/4))*vdd})
 ra1 a1_s addr1 50
-va0 a0_s 0 {(addr-2*int(addr/2))*vdd}
+va0 a0_s 0 pwl(0 {(addr-2*int(addr/2))*vdd} {tnext-10n} {(addr-2*int(addr/2))*vdd}
++ {tnext-9n} {(addr_next-2*int(addr_next/2))*vdd})
 ra0 a0_s addr0 50
 
 * DUT

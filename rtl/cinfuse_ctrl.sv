@@ -79,9 +79,10 @@ module cinfuse_ctrl (
     // CLOCK GATE ENABLE
     // The gate opens on start itself, since the synchroniser sees nothing
     // until the clock runs, and stays open until the synchroniser has flushed.
-    // rst_n is in the term so that a start pad left unknown in reset cannot
-    // make the enable unknown. No flop needs the clock while rst_n is low.
-    assign ckon = rst_n & (start | busy | (|start_sync));
+    // The clock also runs while rst_n is low. Every flop then sees a clock
+    // edge in reset, which d_cosim needs because it hands over a low rst_n
+    // with no falling edge, and the enable is known even with start unknown.
+    assign ckon = ~rst_n | start | busy | (|start_sync);
 
     // COUNT AND COMPARE
     assign long_count = margin_read | rereading;

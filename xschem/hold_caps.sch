@@ -51,10 +51,10 @@ C {lab_pin.sym} 2200 290 0 0 {name=l9_M sig_type=std_logic lab=ra8}
 C {lab_pin.sym} 2180 260 0 0 {name=l9_B sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_high_po_0p69.sym} 880 520 0 0 {name=RRT8 L=9.35 model=res_high_po_0p69 spiceprefix=X mult=1}
 C {lab_pin.sym} 880 490 0 0 {name=l10_P sig_type=std_logic lab=ra8}
-C {lab_pin.sym} 880 550 0 0 {name=l10_M sig_type=std_logic lab=ra9}
+C {lab_pin.sym} 880 550 0 0 {name=l10_M sig_type=std_logic lab=vss}
 C {lab_pin.sym} 860 520 0 0 {name=l10_B sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_high_po_0p69.sym} 1320 520 0 0 {name=RRT9 L=9.35 model=res_high_po_0p69 spiceprefix=X mult=1}
-C {lab_pin.sym} 1320 490 0 0 {name=l11_P sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1320 490 0 0 {name=l11_P sig_type=std_logic lab=rb0}
 C {lab_pin.sym} 1320 550 0 0 {name=l11_M sig_type=std_logic lab=rb1}
 C {lab_pin.sym} 1300 520 0 0 {name=l11_B sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_high_po_0p69.sym} 1760 520 0 0 {name=RRT10 L=9.35 model=res_high_po_0p69 spiceprefix=X mult=1}
@@ -106,9 +106,13 @@ C {lab_pin.sym} 1320 1270 0 0 {name=l23_P sig_type=std_logic lab=rb12}
 C {lab_pin.sym} 1320 1330 0 0 {name=l23_M sig_type=std_logic lab=vth}
 C {lab_pin.sym} 1300 1300 0 0 {name=l23_B sig_type=std_logic lab=vss}
 T {R_th: 9 units to vss, 13 to vdd. vth = I_ref (Ra || Rb) + 0.41 vdd, so a res corner moves it a third as much} 940 -90 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1760 1560 0 0 {name=MEN W=4 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1780 1530 0 0 {name=l30_D sig_type=std_logic lab=ra9}
-C {lab_pin.sym} 1740 1560 0 0 {name=l30_G sig_type=std_logic lab=en}
-C {lab_pin.sym} 1780 1590 0 0 {name=l30_S sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1780 1560 0 0 {name=l30_B sig_type=std_logic lab=vss}
-T {divider off between reads, about 0.1 k on against 45 k} 1820 1510 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1760 1560 0 0 {name=MEN W=8 L=0.15 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1780 1590 0 0 {name=l30_D sig_type=std_logic lab=rb0}
+C {lab_pin.sym} 1740 1560 0 0 {name=l30_G sig_type=std_logic lab=enb}
+C {lab_pin.sym} 1780 1530 0 0 {name=l30_S sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1780 1560 0 0 {name=l30_B sig_type=std_logic lab=vdd}
+C {sky130_stdcells/inv_1.sym} 2200 1560 0 0 {name=x1 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} 2160 1560 0 0 {name=l31_A sig_type=std_logic lab=en}
+C {lab_pin.sym} 2240 1560 0 0 {name=l31_Y sig_type=std_logic lab=enb}
+T {divider off between reads, vth falls to vss through Ra; about 0.2 k on against 65 k} 1820 1510 0 0 0.2 0.2 {}
+T {enable inverter} 2260 1510 0 0 0.2 0.2 {}

@@ -87,7 +87,7 @@ module ctrl_tb;
     task automatic check_outputs(input string where, input logic en_expected, input logic park_expected,
                                  input logic [15:0] sel_expected, input logic busy_expected);
         logic ckon_expected;
-        ckon_expected = rst_n === 1'b1 && (start === 1'b1 || busy_expected || since_start < 3);
+        ckon_expected = rst_n !== 1'b1 || start === 1'b1 || busy_expected || since_start < 3;
 
         if (en !== en_expected)
             fail_once(0, $sformatf("%s: en %b, expected %b", where, en, en_expected));

@@ -1,0 +1,24 @@
+cinfuse confirm bench: power-up read with confirm, two marginal fuses after opposite histories
+
+.param tramp=0.4u trst=0.6u tstart=0.82u single=0 margin=0 addr=5 verify=0 confirm=1
+.include $ROOT/benches/cinfuse_bench.inc
+
+.control
+set num_threads=1
+* 0.95 is read right after 0.1, and 1.05 right after 10
+set kfuse = ( 0.1 0.95 10 1.05 0.7 1.4 1 1 1 1 1 1 1 1 1 1 )
+set judge = ( 1 1 1 1 1 1 0 0 0 0 0 0 0 0 0 0 )
+set marginals = ( 0 1 0 1 0 0 0 0 0 0 0 0 0 0 0 0 )
+set first = 0
+set last = 5
+set ncount = 32
+* two margin re-reads of 277 cycles each, counts moved by them
+set span = 924
+set nocounts
+source $ROOT/benches/read.ngs
+echo "errors = $&errors"
+echo "marginal_errors = $&marginal_errors"
+echo "hold_min_v = $&hold_lo"
+echo "hold_max_v = $&hold_hi"
+.endc
+.end
