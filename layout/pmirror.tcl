@@ -86,6 +86,11 @@ proc slot_x {slot} {
 set half {pb ak ah ar af an at}
 set slots [concat $half [lreverse $half]]
 array set gate_net {pb pb af dfuse ah dfuse ar dref ak dref an dref at dref}
+
+# The second halves of the masters (slots 9 and 10) take their gates from the verify
+# switches. Both halves that stay on sit left of the centre, side by side, so a gradient
+# moves both masters alike and their ratio not at first order.
+array set half_gate {9 gf 10 gr}
 array set output_net {af dfuse ah hold ar dref ak ipk an icn at vth}
 
 # 16 um fingers, centred 4 um down so the top stays under the cascodes
@@ -116,6 +121,7 @@ for {set slot 0} {$slot < 14} {incr slot} {
     set x [slot_x $slot]
     set unit [lindex $slots $slot]
     rect m1 [expr {$x - $pad_half}] $pad_bottom [expr {$x + $pad_half}] $pad_top
+    if {[info exists half_gate($slot)]} continue
     set y $gate_track($gate_net($unit))
     rect m1 [expr {$x - 0.18}] [expr {$y - 0.13}] [expr {$x + 0.18}] $pad_top
     via1 $x $y
@@ -187,7 +193,8 @@ pin vcp m1 [slot_x 6] $vcp_y
 # NWELL AND VDD RING
 set ring_left 0.9
 set ring_right [expr {[strip_x 30] + 1.1}]
-set ring_bottom -15.4
+set ring_bottom -17.4
+set leg_bottom -15.4
 set ring_top [expr {$cascode_pad_top + 0.685}]
 rect nwell [expr {$ring_left - 0.5}] [expr {$ring_bottom - 0.5}] [expr {$ring_right + 0.5}] [expr {$ring_top + 0.5}]
 tap_ring $ring_left $ring_bottom $ring_right $ring_top nsd nsc
@@ -201,6 +208,51 @@ set tap_y [expr {($mirror_top + $cascode_bottom) / 2}]
 rect nsd $ring_left [expr {$tap_y - 0.145}] $ring_right [expr {$tap_y + 0.145}]
 rect li $ring_left [expr {$tap_y - 0.085}] $ring_right [expr {$tap_y + 0.085}]
 rect nsc [expr {$ring_left + 0.3}] [expr {$tap_y - 0.085}] [expr {$ring_right - 0.3}] [expr {$tap_y + 0.085}]
+
+# VERIFY SWITCHES
+# One pass and one pull-up under each switched half, pads on ver and verb below them.
+# The vdd strips are outermost and drop to the ring outside both gate lines.
+set switch_y -16.2
+set bar_y [expr {$switch_y + 0.9}]
+set switch_pad [expr {$switch_y - 0.64}]
+set xf [slot_x 9]
+set xr [slot_x 10]
+device MPF sky130_fd_pr__pfet_01v8 [expr {$xf - 0.7}] $switch_y w 1 l 0.15 nf 1 guard 0 topc 0 botc 1
+device MSF sky130_fd_pr__pfet_01v8 [expr {$xf + 0.7}] $switch_y w 1 l 0.15 nf 1 guard 0 topc 0 botc 1
+device MSR sky130_fd_pr__pfet_01v8 [expr {$xr - 0.7}] $switch_y w 1 l 0.15 nf 1 guard 0 topc 0 botc 1
+device MPR sky130_fd_pr__pfet_01v8 [expr {$xr + 0.7}] $switch_y w 1 l 0.15 nf 1 guard 0 topc 0 botc 1
+
+# gf and gr from the pads down to the shared strips
+foreach x [list $xf $xr] {
+    rect m1 [expr {$x - 0.18}] [expr {$bar_y - 0.115}] [expr {$x + 0.18}] $pad_top
+    rect m1 [expr {$x - 0.595}] [expr {$bar_y - 0.115}] [expr {$x + 0.595}] [expr {$bar_y + 0.115}]
+    foreach dx {-0.48 0.48} {
+        rect m1 [expr {$x + $dx - 0.115}] [expr {$switch_y + 0.5}] [expr {$x + $dx + 0.115}] $bar_y
+    }
+}
+
+# dfuse and dref strips up to their buses
+foreach {x net} [list [expr {$xf + 0.92}] dfuse [expr {$xr - 0.92}] dref] {
+    rect m1 [expr {$x - 0.115}] [expr {$switch_y + 0.5}] [expr {$x + 0.115}] $gate_track($net)
+    via1 $x $gate_track($net)
+}
+
+# vdd strips out and down to the ring
+foreach {x side} [list [expr {$xf - 0.92}] -1 [expr {$xr + 0.92}] 1] {
+    set drop [expr {$x + $side * 0.58}]
+    rect m1 [expr {$x - 0.115}] [expr {$switch_y + 0.5}] [expr {$x + 0.115}] [expr {$bar_y + 0.115}]
+    rect m1 [expr {min($x, $drop) - 0.115}] [expr {$bar_y - 0.115}] [expr {max($x, $drop) + 0.115}] [expr {$bar_y + 0.115}]
+    rect m1 [expr {$drop - 0.115}] $ring_bottom [expr {$drop + 0.115}] [expr {$bar_y + 0.115}]
+}
+
+# ver joins the inner pads on metal1, verb the outer ones on metal2 over it
+rect m1 [expr {$xf + 0.7}] [expr {$switch_pad - 0.115}] [expr {$xr - 0.7}] [expr {$switch_pad + 0.115}]
+pin ver m1 [expr {($xf + $xr) / 2}] $switch_pad
+foreach x [list [expr {$xf - 0.7}] [expr {$xr + 0.7}]] {
+    via1 $x $switch_pad
+}
+track m2 [expr {$xf - 0.83}] [expr {$xr + 0.83}] $switch_pad 0.36
+pin verb m2 [expr {$xf - 0.7}] $switch_pad
 
 # Dummies plated onto the ring
 rect m1 $ring_left $pad_bottom [expr {[strip_x 0] + 0.115}] $mirror_top
@@ -216,7 +268,7 @@ rect m1 [expr {[slot_x 13] - 0.905}] $cascode_bottom $ring_right $cascode_pad_to
 set leg_left [expr {$ring_right + 1.8}]
 set leg_right [expr {$ring_right + 16.3}]
 set leg_top 12.8
-tap_ring $leg_left $ring_bottom $leg_right $leg_top psd psc
+tap_ring $leg_left $leg_bottom $leg_right $leg_top psd psc
 pin vss m1 $leg_right 0
 
 # R_c on bars 0 to 2, R_ref copy on bars 3 to 7
@@ -231,7 +283,7 @@ foreach {bar end} {0 top 1 bottom 3 bottom 4 top 5 bottom 6 top} {
     if {$end eq "top"} {set y1 5.5; set y2 6.725} else {set y1 -6.725; set y2 -5.5}
     rect m1 [expr {[bar_x $bar] - 0.295}] $y1 [expr {[bar_x [expr {$bar + 1}]] + 0.295}] $y2
 }
-rect m1 [expr {[bar_x 7] - 0.295}] $ring_bottom [expr {[bar_x 7] + 0.295}] -4.62
+rect m1 [expr {[bar_x 7] - 0.295}] $leg_bottom [expr {[bar_x 7] + 0.295}] -4.62
 
 # pb bus into the foot of R_c
 track m2 [expr {$riser(dfuse) - 0.3}] [expr {[bar_x 0] + 0.2}] $gate_track(pb) 0.5
