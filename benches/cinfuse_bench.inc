@@ -11,7 +11,9 @@
 
 * SUPPLY
 vsup vdd 0 pwl(0 0 {tramp} {vdd})
-ibias vdd ibias 5u
+* The bias input has its own supply, so the vdd pin's current holds the IP alone.
+vbsup bsup 0 pwl(0 0 {tramp} {vdd})
+ibias bsup ibias 5u
 
 * SUPPLY SQUARE WAVES
 * Off unless a bench raises wave to 0.1. Fuse 1 is then read under a wave
@@ -35,30 +37,44 @@ vfree vdd_b vdd_c pulse(0 {wave} {t2} 2n 2n 363n 730n {n2})
 vfree_mid vdd_c vdd_dut pwl(0 0 {t2} 0 {t2+2n} {-wave/2} {t2+n2*730n} {-wave/2} {t2+n2*730n+2n} 0)
 
 * CLOCK AND INPUTS
+* A bench of two reads lowers start at tfall and raises it again at tnext,
+* where the mode inputs take their _next values. Both lie after the run
+* unless the bench moves them.
+.param tfall=0.5 tnext=1
+.param margin_next={margin} verify_next={verify} confirm_next={confirm} addr_next={addr}
 vclk clk_s 0 pulse(0 {vdd} 0 1n 1n 19n 40n)
 rclk clk_s clk 50
 vrst rst_s 0 pwl(0 0 {trst} 0 {trst+1n} {vdd})
 rrst rst_s rst_n 50
-vstart start_s 0 pwl(0 0 {tstart} 0 {tstart+1n} {vdd})
+vstart start_s 0 pwl(0 0 {tstart} 0 {tstart+1n} {vdd} {tfall} {vdd} {tfall+1n} 0 {tnext} 0 {tnext+1n} {vdd})
 rstart start_s start 50
 vsingle single_s 0 {single*vdd}
 rsingle single_s single 50
-vmargin margin_s 0 {margin*vdd}
+vmargin margin_s 0 pwl(0 {margin*vdd} {tnext-10n} {margin*vdd} {tnext-9n} {margin_next*vdd})
 rmargin margin_s margin 50
-va3 a3_s 0 {int(addr/8)*vdd}
+vverify verify_s 0 pwl(0 {verify*vdd} {tnext-10n} {verify*vdd} {tnext-9n} {verify_next*vdd})
+rverify verify_s verify 50
+vconfirm confirm_s 0 pwl(0 {confirm*vdd} {tnext-10n} {confirm*vdd} {tnext-9n} {confirm_next*vdd})
+rconfirm confirm_s confirm 50
+va3 a3_s 0 pwl(0 {int(addr/8)*vdd} {tnext-10n} {int(addr/8)*vdd} {tnext-9n} {int(addr_next/8)*vdd})
 ra3 a3_s addr3 50
-va2 a2_s 0 {(int(addr/4)-2*int(addr/8))*vdd}
+va2 a2_s 0 pwl(0 {(int(addr/4)-2*int(addr/8))*vdd} {tnext-10n} {(int(addr/4)-2*int(addr/8))*vdd}
++ {tnext-9n} {(int(addr_next/4)-2*int(addr_next/8))*vdd})
 ra2 a2_s addr2 50
-va1 a1_s 0 {(int(addr/2)-2*int(addr/4))*vdd}
+va1 a1_s 0 pwl(0 {(int(addr/2)-2*int(addr/4))*vdd} {tnext-10n} {(int(addr/2)-2*int(addr/4))*vdd}
++ {tnext-9n} {(int(addr_next/2)-2*int(addr_next/4))*vdd})
 ra1 a1_s addr1 50
-va0 a0_s 0 {(addr-2*int(addr/2))*vdd}
+va0 a0_s 0 pwl(0 {(addr-2*int(addr/2))*vdd} {tnext-10n} {(addr-2*int(addr/2))*vdd}
++ {tnext-9n} {(addr_next-2*int(addr_next/2))*vdd})
 ra0 a0_s addr0 50
 
 * DUT
-xdut vdd_dut 0 ibias clk rst_n start single addr3 addr2 addr1 addr0 margin
+xdut vdd_dut 0 ibias clk rst_n start single addr3 addr2 addr1 addr0 margin verify confirm
 + f15 f14 f13 f12 f11 f10 f9 f8 f7 f6 f5 f4 f3 f2 f1 f0
 + data15 data14 data13 data12 data11 data10 data9 data8 data7 data6 data5 data4 data3 data2 data1 data0
-+ count8 count7 count6 count5 count4 count3 count2 count1 count0 busy done cinfuse
++ count8 count7 count6 count5 count4 count3 count2 count1 count0 busy done
++ marginal15 marginal14 marginal13 marginal12 marginal11 marginal10 marginal9 marginal8
++ marginal7 marginal6 marginal5 marginal4 marginal3 marginal2 marginal1 marginal0 cinfuse
 
 * OUTPUT LOADS
 cd15 data15 0 5f
@@ -77,6 +93,22 @@ cd3 data3 0 5f
 cd2 data2 0 5f
 cd1 data1 0 5f
 cd0 data0 0 5f
+cm15 marginal15 0 5f
+cm14 marginal14 0 5f
+cm13 marginal13 0 5f
+cm12 marginal12 0 5f
+cm11 marginal11 0 5f
+cm10 marginal10 0 5f
+cm9 marginal9 0 5f
+cm8 marginal8 0 5f
+cm7 marginal7 0 5f
+cm6 marginal6 0 5f
+cm5 marginal5 0 5f
+cm4 marginal4 0 5f
+cm3 marginal3 0 5f
+cm2 marginal2 0 5f
+cm1 marginal1 0 5f
+cm0 marginal0 0 5f
 
 * FUSES
 * Each bench-model fuse is k times R_ref, read from the operating current of
