@@ -1,3 +1,4 @@
+import dataclasses
 import os
 import re
 import resource
@@ -13,6 +14,7 @@ import cinfuse_model as model  # noqa: E402
 ROOT = Path(__file__).resolve().parent.parent
 
 K_POINTS = (0.8, 0.85, 0.9, 0.95, 1.0, 1.05, 1.1, 1.15, 1.2, 1.25)
+K_VERIFY = (0.9, 0.95, 1.0, 1.05, 1.1)  # of R_ver
 HOLD_STEP = 0.1          # V, fuse current against the hold level
 PACKET_HOLDS = (-0.15, 0.0, 0.15)
 SUPPLY_STEP = 0.05
@@ -21,6 +23,9 @@ SUPPLY_STEP = 0.05
 MISMATCH_COPIES = 3
 MISMATCH_SEEDS = (11, 12, 13, 14, 15, 16, 17, 18)
 COMPARATOR_COPIES = 6
+# Three comparators on one clock buffer load ck about as the StrongARM, the
+# retime flop and the wire do in the IP.
+CLOCK_SHARE = 3
 COMPARATOR_SEED = 21
 RAMP = 0.04              # comparator input swept from -RAMP to +RAMP
 RAMP_CYCLES = 40
@@ -29,6 +34,9 @@ FIRST_EDGE = 20e-9       # first rising clock edge of the transient block runs
 PARTS = 200
 SEED = 5
 AGREEMENT_FUSES = (0.9, 1.1, 1.0)
+# The read script samples the last count 6 cycles after busy's read ends,
+# 60 ns before the end of a 7-cycle tail.
+READ_TAIL = 7
 SUPPLY_FUSES = (1.0, 1.0, 1.0)
 WAVE = 0.1               # V peak to peak
 WAVE_EDGE = 2e-9
@@ -145,23 +153,27 @@ def supplies(setup, steering=True):
     return lines
 
 
-def core(copy, fuse):
+def core(copy, fuse, verify=False, select="on", park="off"):
     """One bias core with fuse 7 selected: replica, sense core, reference leg, column, hold capacitors and latch.
 
-    The comparator's clock is held low. Clocked in the packet run, it moved
-    the packet by 0.04 % at tt and cost a sixth more timepoints.
+    verify selects R_ver and switches half of each mirror master out. select
+    and park name the gate nodes of fuse 7 and the park leg. The comparator's
+    clock is held low. Clocked in the packet run, it moved the packet by
+    0.04 % at tt and cost a sixth more timepoints.
     """
     s = "_%s" % copy
-    selects = " ".join("on" if index == 7 else "off" for index in range(16))
+    selects = " ".join(select if index == 7 else "off" for index in range(16))
     fuses = " ".join("f%d%s" % (index, s) for index in range(16))
+    reference, verify_leg = ("off", "on") if verify else ("on", "off")
     lines = [
         "ibias%s vdd vg%s 5u" % (s, s),
         "xrep%s vg%s en vdd 0 replica_bias" % (s, s),
-        "xcore%s vg%s bl%s rn%s hold%s vth%s 0 b bb sb%s rb%s vdd 0 sense_core" % (s, s, s, s, s, s, s, s),
+        "xcore%s vg%s bl%s rn%s hold%s vth%s 0 b bb sb%s rb%s %s %s vdd 0 sense_core"
+        % (s, s, s, s, s, s, s, s, verify_leg, reference),
         "vir%s rn%s rl%s 0" % (s, s, s),
-        "xref%s rl%s vdd 0 ref_leg" % (s, s),
-        "xcol%s bl%s off %s %s 0 fuse_column" % (s, s, selects, fuses),
-        "xcap%s hold%s vth%s 0 vdd hold_caps" % (s, s, s),
+        "xref%s rl%s %s %s 0 ref_leg" % (s, s, reference, verify_leg),
+        "xcol%s bl%s %s %s %s 0 fuse_column" % (s, s, park, selects, fuses),
+        "xcap%s hold%s vth%s en 0 vdd hold_caps" % (s, s, s),
         "xlatch%s sb%s rb%s vdd 0 q%s qb%s sr_latch" % (s, s, s, s, s),
     ]
     lines += ["rf%d%s f%d%s 0 %s" % (index, s, index, s, fuse) for index in range(16)]
@@ -252,6 +264,44 @@ def bias_results(setup, text):
     return figures
 
 
+def verify_deck(setup, rref, vth):
+    """The bias core in a verify read, hold held at its vth: fuse current against k of R_ver, packet and park leg."""
+    vdd = setup.vdd
+    lines = ["model block run: fuse current against k of R_ver, packet and park leg in a verify read"]
+    lines += header(setup) + [".options %s" % OP_OPTIONS] + supplies(setup)
+    lines += ["vsel sel_s 0 %g" % vdd, "rsel sel_s sel 50", "vpark park_s 0 0", "rpark park_s park 50"]
+    # R_ver is ten units against the five of R_ref
+    lines += core(0, "%.6g" % (2 * rref), verify=True, select="sel", park="park") + hold_source("", "hold_0", vth)
+
+    run = ["op", 'set vth = "$&v(vth_0)"', "alter vhs dc = $vth", "op", 'set vth = "$&v(vth_0)"',
+           "alter vhs dc = $vth", "op", 'echo "vth_verify = $vth"', 'echo "iref_verify = $&i(vir_0)"']
+
+    run += ["* FUSE SWEEP"]
+    for k in K_VERIFY:
+        run += ["alter rf7_0 = %.6g" % (2 * k * rref), "op",
+                "let current = -i(vam)", 'echo "ifuse_verify_%s = $&current"' % k_name(k)]
+    run += ["alter rf7_0 = %.6g" % (2 * rref)]
+
+    run += ["* PACKET", "alter vb dc = %g" % vdd, "alter vbb dc = 0", "op",
+            "let current = -i(vam)", 'echo "isteer_verify = $&current"', "alter vb dc = 0", "alter vbb dc = %g" % vdd]
+
+    run += ["* PARK", "alter vsel dc = 0", "alter vpark dc = %g" % vdd, "op",
+            "let current = -i(vam)", 'echo "ipark_verify = $&current"']
+    return "\n".join(lines + control(run)) + "\n"
+
+
+def verify_results(text):
+    names = ["vth_verify", "iref_verify", "isteer_verify", "ipark_verify"]
+    names += ["ifuse_verify_%s" % k_name(k) for k in K_VERIFY]
+    figures = read_figures(text, names, "verify run")
+    packet = figures["ifuse_verify_%s" % k_name(1.0)] - figures["isteer_verify"]
+    if min(figures[name] for name in names if name.startswith("ifuse")) <= 0 or figures["ipark_verify"] <= 0 \
+            or figures["iref_verify"] <= 0 or packet <= 0:
+        raise BlockError("verify run: a leg or the packet carries no current")
+    figures["ipacket_verify"] = packet
+    return figures
+
+
 def edge(setup, n):
     return setup.first_edge + n * model.PERIOD
 
@@ -277,7 +327,7 @@ def packet_deck(setup, rref, vth):
               "rclk clk_s clk 50",
               "vrst rst_s 0 pwl(0 0 5n 0 6n %g)" % setup.vdd, "rrst rst_s rstb 50",
               "vq q_s 0 pwl(%s)" % " ".join(points), "rq q_s q 50",
-              "xclk clk vdd 0 ck clkbuf",
+              "xclk clk on vdd 0 ck clkbuf",
               "xret q ck rstb vdd 0 b bb retime"]
     for copy, step in enumerate(PACKET_HOLDS):
         lines += core(copy, "%.6g" % rref)
@@ -357,17 +407,18 @@ def comparator_deck(setup, vth):
     start, stop = edge(setup, 1), edge(setup, RAMP_CYCLES + 1)
     lines = ["model block run: comparator offset from a slow input ramp"]
     lines += [".option seed=%d" % COMPARATOR_SEED] + header(setup, mismatch=True) + [".options reltol=1e-4"]
-    lines += ["vsup vdd 0 %g" % setup.vdd,
+    lines += ["vsup vdd 0 %g" % setup.vdd, "vckon ckon_s 0 %g" % setup.vdd, "rckon ckon_s ckon 50",
               "vclk clk_s 0 pulse(0 %g %.4g 1n 1n 19n 40n)" % (setup.vdd, setup.first_edge - 0.5e-9),
               "vcm cm 0 %.6g" % vth,
               "vramp ramp cm pwl(0 %g %.4g %g %.4g %g)" % (-RAMP, start, -RAMP, stop, RAMP)]
     for copy in range(COMPARATOR_COPIES):
         s = "_%d" % copy
-        lines += ["rclk%s clk_s clk%s 50" % (s, s),
-                  "rinp%s ramp inp%s 100" % (s, s), "cinp%s inp%s 0 5p" % (s, s),
+        clock = "_%d" % (copy // CLOCK_SHARE)
+        if copy % CLOCK_SHARE == 0:
+            lines += ["rclk%s clk_s clk%s 50" % (clock, clock), "xclk%s clk%s ckon vdd 0 ck%s clkbuf" % (clock, clock, clock)]
+        lines += ["rinp%s ramp inp%s 100" % (s, s), "cinp%s inp%s 0 5p" % (s, s),
                   "rinn%s cm inn%s 100" % (s, s), "cinn%s inn%s 0 5p" % (s, s),
-                  "xclk%s clk%s vdd 0 ck%s clkbuf" % (s, s, s),
-                  "xsa%s inp%s inn%s ck%s vdd 0 sb%s rb%s strongarm" % (s, s, s, s, s, s),
+                  "xsa%s inp%s inn%s ck%s vdd 0 sb%s rb%s strongarm" % (s, s, s, clock, s, s),
                   "xlatch%s sb%s rb%s vdd 0 q%s qb%s sr_latch" % (s, s, s, s, s)]
     outputs = " ".join("v(q_%d)" % copy for copy in range(COMPARATOR_COPIES))
     run = ["set wr_singlescale", "set wr_vecnames", "save %s" % outputs,
@@ -439,6 +490,16 @@ def fit(bias, packet, mismatch=None, offsets=None):
     return loop
 
 
+def fit_verify(loop, bias, verify):
+    """The loop of a verify read: fuse table against R_ver, packet scaled by its DC current against a
+    normal read's, park leg at its own current. Timing, slopes, noise and mismatch stay a normal read's."""
+    scale = verify["ipacket_verify"] / (bias["idump_vdd_mid"] - bias["isteer_vdd_mid"])
+    fuse = np.array([verify["ifuse_verify_%s" % k_name(k)] for k in K_VERIFY])
+    return dataclasses.replace(loop, k=np.array(K_VERIFY), fuse_charge=fuse * model.PERIOD,
+                               packet_charge=loop.packet_charge * scale, run_charge=loop.run_charge * scale,
+                               park_charge=verify["ipark_verify"] * model.PERIOD)
+
+
 def read_controller(rtl_text):
     values = {}
     for name in ("SETTLE_CYCLES", "PARK_CYCLES", "FREE_CYCLES", "POWERUP_LENGTH", "MARGIN_LENGTH",
@@ -472,10 +533,10 @@ def read_deck(setup):
     kfuse = list(AGREEMENT_FUSES) + [1] * (16 - count)
     lines = ["model agreement: margin read of fuses at %s" % ", ".join("%g" % k for k in AGREEMENT_FUSES)]
     lines += header(setup, sense_core=False)
-    lines += [".param tramp=0.4u trst=0.6u tstart=0.82u single=0 margin=1 addr=%d" % (count - 1), text]
+    lines += [".param tramp=0.4u trst=0.6u tstart=0.82u single=0 margin=1 addr=%d verify=0 confirm=0" % (count - 1), text]
     run = ["set kfuse = ( %s )" % " ".join("%g" % k for k in kfuse),
            "set judge = ( %s )" % " ".join(["1"] * count + ["0"] * (16 - count)),
-           "set first = 0", "set last = %d" % (count - 1), "set ncount = 256", "set tail = 10",
+           "set first = 0", "set last = %d" % (count - 1), "set ncount = 256", "set tail = %d" % READ_TAIL,
            "source %s" % (ROOT / "benches/read.ngs")]
     run += ['echo "transistor_%s = $&fuse_count%d"' % (k_name(k), index) for index, k in enumerate(AGREEMENT_FUSES)]
     return "\n".join(lines + control(run)) + "\n"
@@ -538,8 +599,21 @@ def report(loop, bias):
     print("supply_ratio_pct_per_100mv = %.4g" % (10 * loop.supply_slope))
 
 
+def part_reads(loop, verify_loop, controller):
+    """Ratio error on long records, then margin and verify reads of the same fixed-seed parts under the same noise."""
+    rng = np.random.default_rng(SEED)
+    ratio = model.ratio_error_pct(loop, controller, K_POINTS, RATIO_CYCLES, rng)
+    parts = model.draw_parts(loop, PARTS, rng)
+    drawn = rng.bit_generator.state
+    margin = model.margin_errors(loop, controller, parts, rng)
+    rng.bit_generator.state = drawn
+    return ratio, margin, model.margin_errors(verify_loop, controller, parts, rng)
+
+
 def model_bench(setup, controller):
     loop, bias, _ = fit_blocks(setup)
+    verify = verify_results(simulate(setup.folder, "verify", verify_deck(setup, bias["rref"], bias["vth"])))
+    verify_loop = fit_verify(loop, bias, verify)
     report(loop, bias)
     print("ratio_sigma_pct = %.4g" % (100 * loop.ratio_sigma))
     print("offset_mean_mv = %.4g" % (1e3 * loop.offset_mean))
@@ -547,13 +621,10 @@ def model_bench(setup, controller):
     print("note: the supply enters the model only as the DC slope of the fuse to packet ratio, applied to the mean "
           "supply of each period. Coupling of its edges into hold and vth, and the change of vth, are not modelled.")
 
-    rng = np.random.default_rng(SEED)
-    worst, errors = model.ratio_error_pct(loop, controller, K_POINTS, RATIO_CYCLES, rng)
+    (worst, errors), (wrong, counts), verify_reads = part_reads(loop, verify_loop, controller)
     for k, error in zip(K_POINTS, errors):
         print("ratio_error_%s_pct = %.4g" % (k_name(k), error))
 
-    parts = model.draw_parts(loop, PARTS, rng)
-    wrong, counts = model.margin_errors(loop, controller, parts, rng)
     nominal = model.margin_read(loop, controller, [0.9, 1.1], model.nominal_parts(1))[0]
     print("count_k090 = %d" % nominal[0])
     print("count_k110 = %d" % nominal[1])
@@ -562,6 +633,16 @@ def model_bench(setup, controller):
     print("parts = %d" % PARTS)
     print("ratio_error_pct = %.4g" % worst)
     print("margin_errors = %d" % wrong)
+
+    wrong, counts = verify_reads
+    nominal = model.margin_read(verify_loop, controller, [0.9, 1.1], model.nominal_parts(1))[0]
+    print("vth_verify_shift_mv = %.4g" % (1e3 * (verify["vth_verify"] - bias["vth"])))
+    print("verify_packet_ratio = %.5g" % (verify_loop.packet_charge / loop.packet_charge))
+    print("count_verify_k090 = %d" % nominal[0])
+    print("count_verify_k110 = %d" % nominal[1])
+    print("count_verify_k090_min = %d" % counts[:, 0].min())
+    print("count_verify_k110_max = %d" % counts[:, 1].max())
+    print("verify_errors = %d" % wrong)
 
     shifts = model.supply_shift(loop, controller, SUPPLY_FUSES, supply_waves(controller))
     print("supply_shift_locked = %d" % shifts[1])

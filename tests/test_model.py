@@ -1,4 +1,5 @@
 import contextlib
+import dataclasses
 import io
 import shutil
 import sys
@@ -267,6 +268,55 @@ def check_bias_and_fit(failed):
         failed.append("fit: fuse charge is not I_fuse T")
 
 
+def check_verify(failed):
+    # The verify packet is 3.0 against 2.75 uA in a normal read, and the fuse
+    # current 12 uA at k = 1 against 11, so the loop reads as the ideal one.
+    bias = {"idump_vdd_mid": 1.1e-5, "isteer_vdd_mid": -1.65e-5}
+    text = (CASES / "model_verify.log").read_text()
+    verify = bench.verify_results(text)
+    loop = bench.fit_verify(ideal_loop(), bias, verify)
+    scale = 3.0 / 2.75
+    if not (np.allclose(loop.k, bench.K_VERIFY) and np.allclose(loop.fuse_charge, 12e-6 * model.PERIOD / loop.k, rtol=1e-6)
+            and np.isclose(loop.packet_charge, scale * model.PACKET_UNITS * IREF * model.PERIOD, rtol=1e-6)
+            and np.isclose(loop.park_charge, 24e-6 * model.PERIOD, rtol=1e-6)):
+        failed.append("verify fit: k %s, packet %.4g, park %.4g" % (loop.k, loop.packet_charge, loop.park_charge))
+    counts = model.margin_read(loop, CONTROLLER, [0.9, 1.1], model.nominal_parts(1))[0]
+    if np.any(np.abs(counts - 256 / (2.5 * np.array([0.9, 1.1]))) > 1):
+        failed.append("verify read of 0.9 and 1.1 of R_ver: %s" % counts)
+    parts = model.nominal_parts(3)
+    if model.margin_errors(loop, CONTROLLER, parts)[0] != 0:
+        failed.append("an ideal verify loop must read 0.9 intact and 1.1 blown")
+
+    # a verify packet of 2.4 uA, a fifth under the normal read's, reads 1.1 intact
+    small = bench.fit_verify(ideal_loop(), bias, bench.verify_results(text.replace("-1.800000E-05", "-9.600000E-06")))
+    if model.margin_errors(small, CONTROLLER, parts)[0] != 3:
+        failed.append("a verify packet a fifth too small must read 1.1 intact on every part")
+
+    for broken in (text.replace("ifuse_verify_k105", "ifuse_verify_k10"), text.replace("2.400000E-05", "2.4.00E-05"),
+                   text.replace("ipark_verify = 2.400000E-05", "ipark_verify = nan"),
+                   text.replace("-1.800000E-05", "1.300000E-05"), text.replace("2.400000E-05", "0")):
+        if broken == text:
+            failed.append("verify case lacks the line that the test breaks")
+        elif not fails(bench.verify_results, broken):
+            failed.append("a verify run with a missing, garbled or dead figure must fail")
+
+
+def check_part_reads(failed):
+    # the verify reads take the same parts and noise, so an equal loop gives equal counts
+    loop = ideal_loop()
+    loop.ratio_sigma, loop.offset_sigma = 0.02, 0.01
+    loop.noise_freq, loop.noise_psd = np.array([1e2, 1e10]), np.array([1e-23, 1e-23])
+    (worst, _), (wrong, counts), (verify_wrong, verify_counts) = bench.part_reads(loop, loop, CONTROLLER)
+    if wrong != verify_wrong or not np.array_equal(counts, verify_counts) or counts.shape != (bench.PARTS, 2):
+        failed.append("verify reads of an equal loop must repeat the margin reads exactly")
+    if len(np.unique(counts[:, 0])) < 3:
+        failed.append("parts with 2 %% ratio sigma must spread the counts: %s" % np.unique(counts[:, 0]))
+    shifted = dataclasses.replace(loop, packet_charge=1.25 * loop.packet_charge)
+    verify_wrong = bench.part_reads(loop, shifted, CONTROLLER)[2][0]
+    if verify_wrong < bench.PARTS:
+        failed.append("a verify packet a quarter too large must read 0.9 blown on every part: %d" % verify_wrong)
+
+
 def check_simulate(failed):
     with tempfile.TemporaryDirectory() as folder:
         text = bench.simulate(Path(folder), "tiny", (CASES / "model_tiny.sp").read_text())
@@ -290,7 +340,8 @@ def main():
     failed = []
     checks = [check_ideal, check_packet_size, check_offset_sign, check_supply, check_park, check_supply_wave,
               check_supply_shift, check_ratio_error, check_margin_errors,
-              check_noise, check_figures, check_comparator, check_bias_and_fit, check_simulate, check_controller]
+              check_noise, check_figures, check_comparator, check_bias_and_fit, check_verify, check_part_reads,
+              check_simulate, check_controller]
     for check in checks:
         check(failed)
     for line in failed:
