@@ -62,7 +62,14 @@ rhold hold_source hold 1k
 vipk ipk ipk_load 0
 vicn icn icn_load 0
 vddpk vddpk 0 {vdd}
-xpk ipk_load icn_load vth hold 0 vddpk vddpk 0 dump dump packet
+xpk ipk_load icn_load vth hold 0 vddpk vddpk 0 dump sense packet
+
+* DUMP REGULATOR LOOP
+* Broken at the packet's sense port for the ac run: 1 MH keeps the operating
+* point and 1 F injects at the sense input.
+Lbreak dump sense 1meg
+Cinject sense inject 1
+Vinject inject 0 0 AC 1
 
 .include $ROOT/build/bench/rref_copy.inc
 
@@ -120,6 +127,50 @@ echo "vf_v = $&v(f7)"
 echo "vth_v = $&v(vth)"
 let idd = -1e6*@vdd[i]
 echo "idd_ua = $&idd"
+
+* VERIFY READ
+* R_ver in place of R_ref and half of each mirror master out. The fuse sweep
+* is taken against R_ver, and the dump regulator's loop is opened at k = 1.
+let supply = v(vdd)
+set supply = "$&supply"
+alter vrs dc = 0
+alter vvs dc = $supply
+set n = 0
+foreach k 0.8 0.9 1.0 1.1 1.25
+  let rv = 2 * $k * $rref
+  alter rf7 = rv
+  op
+  let ratio = i(vhold)/i(vipk)
+  let err = 100*abs(ratio*$k - 1)
+  echo "verify ratio at k $k is $&ratio"
+  set err$n = "$&err"
+  let nn = $n + 1
+  set n = "$&nn"
+end
+let err0 = $err0
+let err1 = $err1
+let err2 = $err2
+let err3 = $err3
+let err4 = $err4
+set larger = 1
+set candidates = ( err0 err1 err2 err3 err4 )
+source $ROOT/benches/worst.ngs
+echo "verify_ratio_error_pct = $&worst_value"
+let rv = 2 * $rref
+alter rf7 = rv
+op
+echo "verify_vth_v = $&v(vth)"
+ac dec 20 100k 10g
+let ac_failed = 0
+set loop_out = dump
+set loop_in = sense
+source $ROOT/benches/loop_gain.ngs
+if ac_failed
+  let phase_margin = -180
+end
+echo "verify_phase_margin_deg = $&phase_margin"
+alter vrs dc = $supply
+alter vvs dc = 0
 
 * INTACT-FUSE READ CURRENT
 * The intact read point and a near-short fuse. The follower's V_GS rises with

@@ -20,7 +20,6 @@ ibias bsup ibias 5u
 * locked to clk/4 whose edges end 1 ns before a rising clock edge, fuse 2
 * under a free-running 1.37 MHz wave. Start rises half a period after a clock
 * edge, and the controller raises en on the third rising edge after it.
-* Each wave lasts at least one fuse of a margin read.
 .include $ROOT/build/bench/ctrl_timing.inc
 .param wave=0
 .param fuse_cycles={park_cycles + free_cycles + margin_length}
@@ -30,7 +29,8 @@ ibias bsup ibias 5u
 * its time.
 .param t1={wave > 0 ? (first_cycle + fuse_cycles)*40n - 3n : 1}
 .param t2={wave > 0 ? (first_cycle + 2*fuse_cycles)*40n : 1}
-.param n1={ceil(fuse_cycles/4)} n2={ceil(fuse_cycles*40/730)}
+* Each wave ends inside its own fuse, so the two never overlap.
+.param n1={floor(fuse_cycles/4)} n2={floor(fuse_cycles*40/730)}
 vlock vdd vdd_a pulse(0 {wave} {t1} 2n 2n 78n 160n {n1})
 vlock_mid vdd_a vdd_b pwl(0 0 {t1} 0 {t1+2n} {-wave/2} {t1+n1*160n} {-wave/2} {t1+n1*160n+2n} 0)
 vfree vdd_b vdd_c pulse(0 {wave} {t2} 2n 2n 363n 730n {n2})

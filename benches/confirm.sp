@@ -16,7 +16,12 @@ set ncount = 32
 set span = 924
 set nocounts
 source $ROOT/benches/read.ngs
+* READ LENGTH
+* Each re-read adds a park cycle, 20 free and 256 counted to the read.
+let base_cycles = settle_cycles + 6*(park_cycles + free_cycles + 32)
+let rereads = (floor((tdone - tbusy)/40n + 0.5) - base_cycles)/(park_cycles + free_cycles + 256)
 echo "errors = $&errors"
+echo "rereads = $&rereads"
 echo "marginal_errors = $&marginal_errors"
 echo "hold_min_v = $&hold_lo"
 echo "hold_max_v = $&hold_hi"

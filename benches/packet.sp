@@ -185,26 +185,9 @@ let peaking = dump_peak - dump_low
 let bandwidth = dump_band/1e6
 
 * loop gain, packet dumping, b low at the operating point
-let loop_gain = -v(dumpl)/v(sensel)
-let loop_db = db(loop_gain)
-let loop_phase = 180/pi*cph(loop_gain)
-let loop_low = 1e30
-let loop_phase_low = 1e30
-let f_unity = 1e30
-let phase_unity = 1e30
-meas ac loop_low find loop_db at=100k
-meas ac loop_phase_low find loop_phase at=100k
-meas ac f_unity when loop_db=0 fall=1
-meas ac phase_unity find loop_phase at=$&f_unity
-if max(max(loop_low, loop_phase_low), max(f_unity, phase_unity)) > 1e29
-  let ac_failed = 1
-end
-* negative feedback has no phase at low frequency
-if abs(loop_phase_low) > 45
-  let ac_failed = 1
-end
-let phase_margin = 180 + phase_unity
-let unity_mhz = f_unity/1e6
+set loop_out = dumpl
+set loop_in = sensel
+source $ROOT/benches/loop_gain.ngs
 
 * 1 MH and 1 F leave the transient's matrix ill-conditioned: at slow Newton
 * took ten times the iterations. The break is joined for the transient.

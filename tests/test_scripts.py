@@ -9,6 +9,7 @@ ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
 sys.path.insert(0, str(ROOT / "benches"))
 import bench_files  # noqa: E402
+import supply_pair  # noqa: E402
 import probes  # noqa: E402
 
 
@@ -58,6 +59,25 @@ def check_bench_files(failed):
         timing = (Path(folder) / "ctrl_timing.inc").read_text()
         if ".param settle_cycles=40 park_cycles=2 free_cycles=17" not in timing or "free_cycles={free_cycles}" not in timing:
             failed.append("bench_files: timing include lacks its parameters or vectors")
+
+
+def check_supply_pair(failed):
+    log = "fuse 0 k 1 count 102 bit 0 expected 0\ncount_clean = 102\ncount_locked = 101\ncount_free = 103\n"
+    off = supply_pair.read_counts(log, "case")
+    if off != {"count_clean": 102, "count_locked": 101, "count_free": 103}:
+        failed.append("supply_pair: counts misread as %s" % off)
+    on = {"count_clean": 102, "count_locked": 104, "count_free": 102}
+    if supply_pair.shifts(off, on) != (3, 1, 3):
+        failed.append("supply_pair: locked shift of 3 and free shift of 1 give %s" % (supply_pair.shifts(off, on),))
+    if supply_pair.shifts(on, off) != (3, 1, 3):
+        failed.append("supply_pair: the shift must not depend on which run is larger")
+    swapped = {"count_clean": 102, "count_locked": 100, "count_free": 107}
+    if supply_pair.shifts(off, swapped)[2] != 4:
+        failed.append("supply_pair: the worst shift must come from the free wave here")
+    for garbled in [log.replace("count_free = 103", "count_free = x"), log.replace("count_locked = 101\n", ""),
+                    log.replace("count_clean = 102", "count_clean = 101.5")]:
+        if not raises(supply_pair.read_counts, garbled, "case"):
+            failed.append("supply_pair: a garbled or missing count must fail")
 
 
 def fuses(log):
@@ -123,11 +143,12 @@ def main():
         failed.append("worst_order: a missing candidate must raise an error")
 
     check_bench_files(failed)
+    check_supply_pair(failed)
     check_probes(failed)
 
     for line in failed:
         print("FAIL", line)
-    print("bench scripts: %d of 23 checks failed" % len(failed))
+    print("bench scripts: %d of 30 checks failed" % len(failed))
     return 1 if failed else 0
 
 
