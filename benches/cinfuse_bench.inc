@@ -16,8 +16,8 @@ vbsup bsup 0 pwl(0 0 {tramp} {vdd})
 ibias bsup ibias 5u
 
 * SUPPLY SQUARE WAVES
-* Off unless a bench raises wave to 0.1. Fuse 1 is then read under a wave
-* locked to clk/4 whose edges end 1 ns before a rising clock edge, fuse 2
+* Off unless a bench raises wave to 0.1. Fuse 0 is then read under a wave
+* locked to clk/4 whose edges end 1 ns before a rising clock edge, fuse 1
 * under a free-running 1.37 MHz wave. Start rises half a period after a clock
 * edge, and the controller raises en on the third rising edge after it.
 .include $ROOT/build/bench/ctrl_timing.inc
@@ -27,8 +27,8 @@ ibias bsup ibias 5u
 * With the wave off, both waves start after the run. A pulse of zero height
 * still puts a breakpoint at every corner, which cost a powerup run a fifth of
 * its time.
-.param t1={wave > 0 ? (first_cycle + fuse_cycles)*40n - 3n : 1}
-.param t2={wave > 0 ? (first_cycle + 2*fuse_cycles)*40n : 1}
+.param t1={wave > 0 ? first_cycle*40n - 3n : 1}
+.param t2={wave > 0 ? (first_cycle + fuse_cycles)*40n : 1}
 * Each wave ends inside its own fuse, so the two never overlap.
 .param n1={floor(fuse_cycles/4)} n2={floor(fuse_cycles*40/730)}
 vlock vdd vdd_a pulse(0 {wave} {t1} 2n 2n 78n 160n {n1})

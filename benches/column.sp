@@ -1,6 +1,6 @@
 cinfuse column bench: power-up read of all 16 fuses after a supply ramp
 
-.param tramp=0.4u trst=0.6u tstart=0.82u single=0 margin=0 addr=15 verify=0 confirm=0
+.param tramp=0.2u trst=0.3u tstart=0.42u single=0 margin=0 addr=15 verify=0 confirm=0
 .include $ROOT/benches/cinfuse_bench.inc
 
 .control

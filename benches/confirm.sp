@@ -1,6 +1,6 @@
 cinfuse confirm bench: power-up read with confirm, two marginal fuses after opposite histories
 
-.param tramp=0.4u trst=0.6u tstart=0.82u single=0 margin=0 addr=5 verify=0 confirm=1
+.param tramp=0.2u trst=0.3u tstart=0.42u single=0 margin=0 addr=5 verify=0 confirm=1
 .include $ROOT/benches/cinfuse_bench.inc
 
 .control

@@ -1,6 +1,6 @@
 cinfuse current bench: supply current of a single power-up read at 1.0, and idle
 
-.param tramp=0.4u trst=0.6u tstart=1.62u single=1 margin=0 addr=0 verify=0 confirm=0
+.param tramp=0.2u trst=0.3u tstart=0.42u single=1 margin=0 addr=0 verify=0 confirm=0
 .include $ROOT/benches/cinfuse_bench.inc
 
 .control

@@ -1,6 +1,6 @@
 cinfuse linearity bench: margin read of fuses at 0.9, 1.1 and 1.25
 
-.param tramp=0.4u trst=0.6u tstart=0.82u single=0 margin=1 addr=2 verify=0 confirm=0
+.param tramp=0.2u trst=0.3u tstart=0.42u single=0 margin=1 addr=2 verify=0 confirm=0
 .include $ROOT/benches/cinfuse_bench.inc
 
 .control

@@ -1,6 +1,6 @@
 cinfuse plot bench: hold, vth and the steered bit over a power-up read of 0.7 and 1.4
 
-.param tramp=0.4u trst=0.6u tstart=0.82u single=0 margin=0 addr=1 verify=0 confirm=0
+.param tramp=0.2u trst=0.3u tstart=0.42u single=0 margin=0 addr=1 verify=0 confirm=0
 .include $ROOT/benches/cinfuse_bench.inc
 
 .control

@@ -1,6 +1,6 @@
 cinfuse powerup bench: power-up read of fuses 0 to 3, judged on 1.4 and 0.7
 
-.param tramp=0.4u trst=0.6u tstart=0.82u single=0 margin=0 addr=3 verify=0 confirm=0
+.param tramp=0.2u trst=0.3u tstart=0.42u single=0 margin=0 addr=3 verify=0 confirm=0
 .include $ROOT/benches/cinfuse_bench.inc
 
 .control

@@ -1,7 +1,7 @@
-cinfuse supply bench: margin reads at 1.0, clean and under a 100 mV supply square wave
+cinfuse supply bench: margin reads at 1.0 under a 100 mV supply square wave
 * benches/supply_pair.py runs this deck twice, with the wave off and on.
 
-.param tramp=0.4u trst=0.6u tstart=0.82u single=0 margin=1 addr=2 verify=0 confirm=0
+.param tramp=0.2u trst=0.3u tstart=0.42u single=0 margin=1 addr=1 verify=0 confirm=0
 .include $ROOT/benches/cinfuse_bench.inc
 
 .control
@@ -9,15 +9,14 @@ set num_threads=1
 set kfuse = ( 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 )
 set judge = ( 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 )
 set first = 0
-set last = 2
+set last = 1
 set ncount = 256
 set tail = 10
 alterparam wave = 0.1
 source $ROOT/benches/read.ngs
 
-echo "count_clean = $&fuse_count0"
-echo "count_locked = $&fuse_count1"
-echo "count_free = $&fuse_count2"
+echo "count_locked = $&fuse_count0"
+echo "count_free = $&fuse_count1"
 echo "hold_min_v = $&hold_lo"
 echo "hold_max_v = $&hold_hi"
 .endc

@@ -15,7 +15,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "supply.sp"
 WAVE_LINE = "alterparam wave = 0.1"
-NAMES = ("count_clean", "count_locked", "count_free")
+NAMES = ("count_locked", "count_free")
 FIGURE = re.compile(r"^(\w+) = (\S+)\s*$")
 FAILURE = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|no such vector|"
                      r"can not be reused|failed!", re.I)

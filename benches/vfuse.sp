@@ -1,6 +1,6 @@
 cinfuse vfuse bench: voltage across the selected fuse up to 10 times R_ref
 
-.param tramp=0.4u trst=0.6u tstart=0.82u single=0 margin=0 addr=6 verify=0 confirm=0
+.param tramp=0.2u trst=0.3u tstart=0.42u single=0 margin=0 addr=6 verify=0 confirm=0
 .include $ROOT/benches/cinfuse_bench.inc
 
 .control

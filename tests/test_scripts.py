@@ -62,20 +62,20 @@ def check_bench_files(failed):
 
 
 def check_supply_pair(failed):
-    log = "fuse 0 k 1 count 102 bit 0 expected 0\ncount_clean = 102\ncount_locked = 101\ncount_free = 103\n"
+    log = "fuse 0 k 1 count 101 bit 0 expected 0\ncount_locked = 101\ncount_free = 103\n"
     off = supply_pair.read_counts(log, "case")
-    if off != {"count_clean": 102, "count_locked": 101, "count_free": 103}:
+    if off != {"count_locked": 101, "count_free": 103}:
         failed.append("supply_pair: counts misread as %s" % off)
-    on = {"count_clean": 102, "count_locked": 104, "count_free": 102}
+    on = {"count_locked": 104, "count_free": 102}
     if supply_pair.shifts(off, on) != (3, 1, 3):
         failed.append("supply_pair: locked shift of 3 and free shift of 1 give %s" % (supply_pair.shifts(off, on),))
     if supply_pair.shifts(on, off) != (3, 1, 3):
         failed.append("supply_pair: the shift must not depend on which run is larger")
-    swapped = {"count_clean": 102, "count_locked": 100, "count_free": 107}
+    swapped = {"count_locked": 100, "count_free": 107}
     if supply_pair.shifts(off, swapped)[2] != 4:
         failed.append("supply_pair: the worst shift must come from the free wave here")
     for garbled in [log.replace("count_free = 103", "count_free = x"), log.replace("count_locked = 101\n", ""),
-                    log.replace("count_clean = 102", "count_clean = 101.5")]:
+                    log.replace("count_locked = 101", "count_locked = 101.5")]:
         if not raises(supply_pair.read_counts, garbled, "case"):
             failed.append("supply_pair: a garbled or missing count must fail")
 

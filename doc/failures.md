@@ -88,3 +88,15 @@ The first `make linearity` failed at tt. The model's block-run helper wrote ngsp
 
 ## Controller flow stuck in detailed routing
 The first flow runs at the default core margin of 1 um never finished detailed routing. The last met4 power stripe ends 0.4 um inside the right die edge, and the pin placer put met3 pins over its via pads, which left 16 spacing violations to VSS. By iteration 21 of 64 each pass took several minutes. With CORE_MARGIN = 4 the route finishes clean (`make flow`, 0 violations). A second fault is in the tool. check_drc, run in the same session after extract_parasitics, reports about 1,400 shorts and spacing errors on a database that a fresh session finds clean. The routing and antenna checks therefore run before the final report's extraction (flow/final_checks.tcl).
+
+## Clock gate left open by a controller that was never reset
+The first current run with the clock gate read 6.95 uA with en low, and the clock still ran through the gate. The gate's enable sat at 0.9 V, the dac bridge's level for an unknown bit. d_cosim hands the controller a low rst_n at time zero with no falling edge, so the asynchronous reset never fired, and with the clock stopped no edge ever reset the flops either. The enable now also holds the clock on while rst_n is low (`~rst_n | start | busy | start_sync`), so every flop sees a clock edge in reset. The logic bench checks the enable in reset and idle.
+
+## Idle current of the vth divider after power-up
+With the divider switched at its vss end, vth rested at vdd between reads, and after the supply ramp C_th charged through the 13-unit leg (65 kOhm and 5.1 pF, 0.33 us). An idle window 0.5 us after reset still read about 5 uA. The switch now cuts the leg to vdd (a pfet_01v8 8/0.15 beside an enable inverter), so vth falls to vss through the 9-unit leg and draws nothing from vdd. vth settles in about 136 ns when en rises.
+
+## Idle current measured while start was held
+The current bench held start high after its read, and the gate's enable includes start, so the clock ran on and the comparator, retime flop and clock gate drew 5.7 uA. The bench now lowers start during the read. What is left decays over microseconds, because the large mirror gates and the packet's regulator nodes settle in subthreshold once vg is grounded: 1.05 uA from 40 to 68 cycles after the read, and 0.68 uA from 150 to 198 cycles at tt (`signoff sim signoff/cinfuse.toml current --corner tt`, extracted core), which the bench now reads.
+
+## A second transient in one ngspice process
+The supply bench was meant to compare each waved fuse with the same fuse of a wave-off run in the same deck, with `tran`, `reset` and `tran` again. The Icarus shim refuses the second run ("This VVP simulation has already run and can not be reused"), so the second read had no controller. benches/supply_pair.py now runs the deck twice, wave off and on, as a command bench.
