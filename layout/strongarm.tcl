@@ -105,10 +105,25 @@ proc tag {name layer x1 y1 x2 y2} {
 set edge 4.25                  ;# outer edge of the vss straps
 set rowTail 0.0                ;# tail switch
 set rowPair 3.57               ;# input pair
-set rowLatch 7.14              ;# latch nfets
-set pfetBase 9.725             ;# bottom ntap of the pfet row
-set cellBase 13.705            ;# vdd rail of the flipped inverter row
+set trackLow 5.79              ;# xp from the lower latch row
+set trackHigh 6.21             ;# xn from the lower latch row
+set nLow 7.26                  ;# lower latch nfet row, diffusion centre
+set nHigh [expr {$nLow + 2.83}] ;# upper latch nfet row
+set tapLatch [expr {$nHigh + 1.0}]
+set pfetBase [expr {$tapLatch + 0.8}]  ;# bottom ntap of the pfet rows
+set pLow [expr {$pfetBase + 1.075}] ;# lower latch pfet row, diffusion centre
+set pHigh [expr {$pLow + 2.92}]      ;# upper latch pfet row
+set pfetTop [expr {$pHigh + 1.075}]
+set cellBase [expr {$pfetTop + 0.67}]  ;# vdd rail of the flipped inverter row
 set pinHeight [expr {$cellBase + 1.53}]
+
+# inner gate pads and the centres where the latch nodes change sides
+set nPadLow [expr {$nLow + 0.775}]
+set nPadHigh [expr {$nHigh - 0.775}]
+set nCross [expr {($nPadLow + $nPadHigh) / 2}]
+set pPadLow [expr {$pLow + 0.82}]
+set pPadHigh [expr {$pHigh - 0.82}]
+set pCross [expr {($pPadLow + $pPadHigh) / 2}]
 
 set nfet sky130_fd_pr__nfet_01v8
 set nlvt sky130_fd_pr__nfet_01v8_lvt
@@ -117,12 +132,12 @@ set plvt sky130_fd_pr__pfet_01v8_lvt
 
 # SUBSTRATE AND WELL TAPS
 foreach y [list [expr {$rowTail - 1.785}] [expr {$rowTail + 1.785}] \
-               [expr {$rowPair + 1.785}] [expr {$rowLatch + 1.785}]] {
+               [expr {$rowPair + 1.785}] $tapLatch] {
     tapstrip psd psc -3.9 3.9 $y
     hline metal1 -$edge $edge $y 0.115
 }
 rect nwell -3.75 [expr {$pfetBase - 0.3}] 3.75 [expr {$cellBase + 1.415}]
-foreach y [list $pfetBase [expr {$pfetBase + 3.31}]] {
+foreach y [list $pfetBase $pfetTop] {
     tapstrip nsd nsc -3.5 3.5 $y
     hline metal1 -3.75 3.75 $y 0.115
 }
@@ -198,95 +213,155 @@ foreach y [list [expr {$rowPair - 1.785}] [expr {$rowPair + 1.785}]] {
 }
 
 # LATCH NFETS
-# D M3 M4 D. Each latch spine runs over the gates it drives, and only the drain jogs cross.
-device MDLL $nfet -1.95 $rowLatch w 2 l 0.15 nf 1
-device M3 $nfet -0.65 $rowLatch w 2 l 0.15 nf 1
-device M4 $nfet 0.65 $rowLatch w 2 l 0.15 nf 1
-device MDLR $nfet 1.95 $rowLatch w 2 l 0.15 nf 1
+# D M3 M4 D above D M4 M3 D in 1 um halves. Each spine runs over the gates it drives, so sbi
+# and rbi change sides between the rows. With one gate pad the generator's cell is no longer
+# centred on its diffusion, so every row is placed by its diffusion centre.
+foreach {name model x} [list MDNL $nfet -1.95 M4b $nfet -0.65 M3b $nfet 0.65 MDNR $nfet 1.95] {
+    device $name $model $x [expr {$nLow + 0.155}] w 1 l 0.15 nf 1 topc 1 botc 0
+}
+foreach {name model x} [list MDTL $nfet -1.95 M3a $nfet -0.65 M4a $nfet 0.65 MDTR $nfet 1.95] {
+    device $name $model $x [expr {$nHigh - 0.155}] w 1 l 0.15 nf 1 topc 0 botc 1
+}
 foreach x {-1.95 1.95} {
-    rect metal1 [expr {$x - 0.335}] [expr {$rowLatch - 1.785}] [expr {$x + 0.335}] [expr {$rowLatch + 1.785}]
+    rect metal1 [expr {$x - 0.335}] [expr {$rowPair + 1.785}] [expr {$x + 0.335}] $tapLatch
 }
 
-# gates from both pads
-foreach x {-0.65 0.65} {
-    foreach dy {-1.275 1.275} {
-        via1 $x [expr {$rowLatch + $dy}] h
-        via2 $x [expr {$rowLatch + $dy}]
+# gates from the inner pads
+foreach y [list $nPadLow $nPadHigh] {
+    foreach x {-0.65 0.65} {
+        via1 $x $y h
+        via2 $x $y
     }
 }
 
-# sources
-via1 -0.97 $rowLatch v
-via1 0.97 $rowLatch v
-track -2.4 -0.97 $rowLatch
-track 0.97 2.4 $rowLatch
-via2 -2.4 $rowLatch
-via2 2.4 $rowLatch
+# drain jogs, sbi above rbi in both rows
+via1 0.41 [expr {$nLow + 0.21}] v
+track -0.65 0.41 [expr {$nLow + 0.21}]
+via2 -0.65 [expr {$nLow + 0.21}]
+via1 -0.41 [expr {$nLow - 0.21}] v
+track -0.41 0.65 [expr {$nLow - 0.21}]
+via2 0.65 [expr {$nLow - 0.21}]
+via1 -0.41 [expr {$nHigh + 0.21}] v
+track -0.41 0.65 [expr {$nHigh + 0.21}]
+via2 0.65 [expr {$nHigh + 0.21}]
+via1 0.41 [expr {$nHigh - 0.21}] v
+track -0.65 0.41 [expr {$nHigh - 0.21}]
+via2 -0.65 [expr {$nHigh - 0.21}]
 
-# drain jogs, placed alike about the row centre
-via1 -0.33 [expr {$rowLatch + 0.42}] v
-track -0.33 0.65 [expr {$rowLatch + 0.42}]
-via2 0.65 [expr {$rowLatch + 0.42}]
-via1 0.33 [expr {$rowLatch - 0.42}] v
-track -0.65 0.33 [expr {$rowLatch - 0.42}]
-via2 -0.65 [expr {$rowLatch - 0.42}]
+# sources of the upper row
+via1 -0.9 [expr {$nHigh + 0.21}] v
+track -2.4 -0.9 [expr {$nHigh + 0.21}]
+via2 -2.4 [expr {$nHigh + 0.21}]
+via1 0.9 [expr {$nHigh - 0.21}] v
+track 0.9 2.4 [expr {$nHigh - 0.21}]
+via2 2.4 [expr {$nHigh - 0.21}]
 
-# PFET ROW
-# M10 M9 M5 M6 M8 M11, each precharge device beside the spine of its own node
-set latchMid [expr {$pfetBase + 1.655}]
-set prechargeMid [expr {$pfetBase + 1.255}]
-device M5 $plvt -0.65 $latchMid w 2 l 0.35 nf 1 topc 0 botc 1
-device M6 $plvt 0.65 $latchMid w 2 l 0.35 nf 1 topc 0 botc 1
-foreach {name x} {M10 -2.95 M9 -1.85 M8 1.85 M11 2.95} {
-    device $name $pfet $x $prechargeMid w 1 l 0.15 nf 1 topc 1 botc 0
+# The lower row's sources reach their spines on the far side, so both strips run down
+# to a pair of tracks under a vss shield.
+foreach x {-0.87 0.87} {
+    vline metal1 $x [expr {$trackLow - 0.16}] $nLow 0.115
+}
+via1 0.87 $trackLow v
+track -2.4 0.87 $trackLow
+via2 -2.4 $trackLow
+via1 -0.87 $trackHigh v
+track -0.87 2.4 $trackHigh
+via2 2.4 $trackHigh
+
+# vss shields beside the outer jogs and the upper row's inner source, tied to the dummy plates
+foreach y [list [expr {$nLow - 0.63}] [expr {$nHigh + 0.63}]] {
+    track -3.9 3.9 $y
+    via1 -1.95 $y v
+    via1 1.95 $y v
+}
+foreach {x1 x2} {-2.6 -0.975 0.975 2.6} {
+    track $x1 $x2 [expr {$nHigh - 0.63}]
+}
+via1 -1.95 [expr {$nHigh - 0.63}] v
+via1 1.95 [expr {$nHigh - 0.63}] v
+
+# rbi crosses on metal3 and sbi under it on metal2
+hline metal3 -0.82 0.82 $nCross 0.17
+vline metal2 0.65 $nCross $nPadHigh 0.14
+hline metal2 -0.79 0.79 $nCross 0.14
+vline metal2 -0.65 $nPadLow $nCross 0.14
+
+# PFET ROWS
+# D M5 M6 D above D M6 M5 D as for the nfets, with the precharge devices of sbi and rbi
+# outside the lower row and those of xp and xn outside the upper one.
+foreach {name model x l} [list M9 $pfet -3.1 0.15 MDPL $plvt -1.95 0.35 M5a $plvt -0.65 0.35 \
+                              M6a $plvt 0.65 0.35 MDPR $plvt 1.95 0.35 M8 $pfet 3.1 0.15] {
+    device $name $model $x [expr {$pLow + 0.18}] w 1 l $l nf 1 topc 1 botc 0
+}
+foreach {name model x l} [list M10 $pfet -3.1 0.15 MDQL $plvt -1.95 0.35 M6b $plvt -0.65 0.35 \
+                              M5b $plvt 0.65 0.35 MDQR $plvt 1.95 0.35 M11 $pfet 3.1 0.15] {
+    device $name $model $x [expr {$pHigh - 0.18}] w 1 l $l nf 1 topc 0 botc 1
+}
+foreach x {-1.95 1.95} {
+    rect metal1 [expr {$x - 0.435}] $pfetBase [expr {$x + 0.435}] $pfetTop
 }
 
 # sources
-foreach x {-0.97 0.97} {
-    vline metal1 $x [expr {$pfetBase + 2.835}] [expr {$pfetBase + 3.31}] 0.115
-}
-foreach x {-3.17 -2.07 2.07 3.17} {
-    vline metal1 $x $pfetBase [expr {$pfetBase + 0.575}] 0.115
+foreach x {-3.32 -0.97 0.97 3.32} {
+    vline metal1 $x $pfetBase $pLow 0.115
+    vline metal1 $x $pHigh $pfetTop 0.115
 }
 
 # gates
-foreach x {-0.65 0.65} {
-    via1 $x [expr {$pfetBase + 0.515}] h
-    via2 $x [expr {$pfetBase + 0.515}]
+foreach y [list $pPadLow $pPadHigh] {
+    foreach x {-0.65 0.65} {
+        via1 $x $y h
+        via2 $x $y
+    }
 }
 
-# precharge drains
-set jogHeight [expr {$pfetBase + 1.075}]
-foreach {drain spine} {-2.73 -2.4 -1.63 -0.65 1.63 0.65 2.73 2.4} {
-    via1 $drain $jogHeight v
-    track $drain $spine $jogHeight
-    via2 $spine $jogHeight
+# drain jogs, sbi above rbi in both rows, the lower row's running on to its precharge device
+via1 -0.33 [expr {$pLow + 0.21}] v
+via1 2.88 [expr {$pLow + 0.21}] v
+track -0.33 2.88 [expr {$pLow + 0.21}]
+via2 0.65 [expr {$pLow + 0.21}]
+via1 0.33 [expr {$pLow - 0.21}] v
+via1 -2.88 [expr {$pLow - 0.21}] v
+track -2.88 0.33 [expr {$pLow - 0.21}]
+via2 -0.65 [expr {$pLow - 0.21}]
+via1 0.33 [expr {$pHigh + 0.21}] v
+track -0.65 0.33 [expr {$pHigh + 0.21}]
+via2 -0.65 [expr {$pHigh + 0.21}]
+via1 -0.33 [expr {$pHigh - 0.21}] v
+track -0.33 0.65 [expr {$pHigh - 0.21}]
+via2 0.65 [expr {$pHigh - 0.21}]
+
+# precharge drains of xp and xn
+foreach {drain spine} {-2.88 -2.4 2.88 2.4} {
+    via1 $drain $pHigh v
+    track $drain $spine $pHigh
+    via2 $spine $pHigh
 }
 
-# latch drain jogs, evenly about the clock track height
-via1 -0.33 [expr {$pfetBase + 2.105}] v
-track -0.33 0.65 [expr {$pfetBase + 2.105}]
-via2 0.65 [expr {$pfetBase + 2.105}]
-via1 0.33 [expr {$pfetBase + 1.685}] v
-track -0.65 0.33 [expr {$pfetBase + 1.685}]
-via2 -0.65 [expr {$pfetBase + 1.685}]
-
-# precharge gates
-foreach x {-2.95 -1.85 1.85 2.95} {
-    via1 $x [expr {$pfetBase + 1.895}] h
+# precharge gates, joined across the gap
+foreach x {-3.1 3.1} {
+    vline metal1 $x $pPadLow $pPadHigh 0.145
+    via1 $x $pCross h
 }
-track -3.6 -1.85 [expr {$pfetBase + 1.895}]
-track 1.85 3.6 [expr {$pfetBase + 1.895}]
-via2 -3.6 [expr {$pfetBase + 1.895}]
-via2 3.6 [expr {$pfetBase + 1.895}]
+track -3.6 -3.1 $pCross
+track 3.1 3.6 $pCross
+via2 -3.6 $pCross
+via2 3.6 $pCross
+
+# sbi crosses on metal3 and rbi under it on metal2, the reverse of the nfet crossing, so that
+# each latch node has one crossing on each layer.
+hline metal3 -0.82 0.82 $pCross 0.17
+vline metal2 -0.65 $pPadLow $pCross 0.14
+hline metal2 -0.79 0.79 $pCross 0.14
+vline metal2 0.65 $pCross $pPadHigh 0.14
 
 # OUTPUT BUFFERS
-# x4 x3 tap x1 x2, flipped so the vdd rail faces the pfet row
-stdcell x4 sky130_fd_sc_hd__inv_1 -2.99 $cellBase {upsidedown sideways}
-stdcell x3 sky130_fd_sc_hd__inv_1 -1.61 $cellBase {upsidedown sideways}
+# x2 x1 tap x3 x4, flipped so the vdd rail faces the pfet rows
+stdcell x2 sky130_fd_sc_hd__inv_1 -2.99 $cellBase {upsidedown sideways}
+stdcell x1 sky130_fd_sc_hd__inv_1 -1.61 $cellBase {upsidedown sideways}
 stdcell xtap sky130_fd_sc_hd__tapvpwrvgnd_1 -0.23 $cellBase {upsidedown}
-stdcell x1 sky130_fd_sc_hd__inv_1 0.23 $cellBase {upsidedown}
-stdcell x2 sky130_fd_sc_hd__inv_1 1.61 $cellBase {upsidedown}
+stdcell x3 sky130_fd_sc_hd__inv_1 0.23 $cellBase {upsidedown}
+stdcell x4 sky130_fd_sc_hd__inv_1 1.61 $cellBase {upsidedown}
 
 foreach {x pin} {-0.65 -0.675 0.65 0.675} {
     via2 $x $pinHeight
@@ -304,37 +379,42 @@ hline metal1 -3.3 -2.515 $pinHeight 0.115
 hline metal1 2.515 3.3 $pinHeight 0.115
 
 # VERTICAL NETS
-# Both spines reach below the inn track so that inp and inn cross the same wires.
-spine -2.4 [expr {$rowPair - 1.5}] $jogHeight
-spine 2.4 [expr {$rowPair - 1.5}] $jogHeight
-spine -0.65 [expr {$rowLatch - 1.275}] $pinHeight
-spine 0.65 [expr {$rowLatch - 1.275}] $pinHeight
-spine -3.6 [expr {$rowTail - 1.275}] [expr {$pfetBase + 1.895}]
-spine 3.6 [expr {$rowTail - 1.275}] [expr {$pfetBase + 1.895}]
+# Both xp and xn spines reach below the inn track so that inp and inn cross the same wires.
+spine -2.4 [expr {$rowPair - 1.5}] $pHigh
+spine 2.4 [expr {$rowPair - 1.5}] $pHigh
+spine -3.6 [expr {$rowTail - 1.275}] $pCross
+spine 3.6 [expr {$rowTail - 1.275}] $pCross
+
+# latch spines, in three pieces each between the crossings
+set spineFoot [expr {$nLow - 0.38}]
+spine -0.65 $spineFoot $nPadLow
+spine -0.65 $nCross $pPadLow
+spine -0.65 $pCross $pinHeight
+spine 0.65 $spineFoot $nCross
+spine 0.65 $nPadHigh $pCross
+spine 0.65 $pPadHigh $pinHeight
 
 # SUPPLY STRAPS
 hline metal1 -$edge $edge [expr {$cellBase + 2.72}] 0.115
 vline metal1 [expr {-$edge + 0.15}] [expr {$rowTail - 1.9}] [expr {$cellBase + 2.835}] 0.15
 vline metal1 [expr {$edge - 0.15}] [expr {$rowTail - 1.9}] [expr {$cellBase + 2.835}] 0.15
-rect metal1 -3.75 [expr {$pfetBase + 3.195}] 3.75 [expr {$cellBase + 0.24}]
-vline metal1 -3.6 $pfetBase [expr {$pfetBase + 3.31}] 0.15
-vline metal1 3.6 $pfetBase [expr {$pfetBase + 3.31}] 0.15
+rect metal1 -3.75 [expr {$pfetTop - 0.115}] 3.75 [expr {$cellBase + 0.24}]
 
 # LABELS
 tag vss metal1 -$edge [expr {$rowTail - 1.9}] $edge [expr {$rowTail - 1.67}]
-tag vdd metal1 -3.75 [expr {$pfetBase + 3.195}] 3.75 [expr {$cellBase + 0.24}]
+tag vdd metal1 -3.75 [expr {$pfetTop - 0.115}] 3.75 [expr {$cellBase + 0.24}]
 tag inp metal2 -$edge [expr {$rowPair + 1.135}] -3.95 [expr {$rowPair + 1.415}]
 tag inn metal2 3.95 [expr {$rowPair - 1.415}] $edge [expr {$rowPair - 1.135}]
-tag ck metal2 -3.4 [expr {$pfetBase + 1.755}] -3.1 [expr {$pfetBase + 2.035}]
-tag rb metal1 -3.3 [expr {$pinHeight - 0.115}] -3.0 [expr {$pinHeight + 0.115}]
-tag sb metal1 3.0 [expr {$pinHeight - 0.115}] 3.3 [expr {$pinHeight + 0.115}]
-tag rbi metal3 -0.82 [expr {$rowLatch + 2.5}] -0.48 [expr {$rowLatch + 2.8}]
-tag sbi metal3 0.48 [expr {$rowLatch + 2.5}] 0.82 [expr {$rowLatch + 2.8}]
-tag xp metal3 -2.57 [expr {$rowLatch + 0.5}] -2.23 [expr {$rowLatch + 0.8}]
-tag xn metal3 2.23 [expr {$rowLatch + 0.5}] 2.57 [expr {$rowLatch + 0.8}]
+tag ck metal2 -3.5 [expr {$pCross - 0.14}] -3.3 [expr {$pCross + 0.14}]
+tag sb metal1 -3.3 [expr {$pinHeight - 0.115}] -3.0 [expr {$pinHeight + 0.115}]
+tag rb metal1 3.0 [expr {$pinHeight - 0.115}] 3.3 [expr {$pinHeight + 0.115}]
+tag rbi metal3 -0.82 [expr {$tapLatch - 0.15}] -0.48 [expr {$tapLatch + 0.15}]
+tag sbi metal3 0.48 [expr {$tapLatch - 0.15}] 0.82 [expr {$tapLatch + 0.15}]
+tag xp metal3 -2.57 [expr {$nCross - 0.15}] -2.23 [expr {$nCross + 0.15}]
+tag xn metal3 2.23 [expr {$nCross - 0.15}] 2.57 [expr {$nCross + 0.15}]
 tag tail metal3 -0.17 [expr {$rowTail + 1.8}] 0.17 [expr {$rowTail + 2.1}]
-tag rbn metal1 -1.8 [expr {$pinHeight - 0.115}] -1.5 [expr {$pinHeight + 0.115}]
-tag sbn metal1 1.5 [expr {$pinHeight - 0.115}] 1.8 [expr {$pinHeight + 0.115}]
+tag sbn metal1 -1.8 [expr {$pinHeight - 0.115}] -1.5 [expr {$pinHeight + 0.115}]
+tag rbn metal1 1.5 [expr {$pinHeight - 0.115}] 1.8 [expr {$pinHeight + 0.115}]
 
 # CHECK AND WRITE
 drc on
