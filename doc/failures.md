@@ -66,7 +66,10 @@ The dummy's plate joined to the first source strip counted as wide metal, 0.21 u
 In the first packet layout lvs failed on the cascode bias diode pair. Its source and the MIM bottom plate reached vss only through the substrate, because their tap bar did not touch the ring. The bar now runs into the ring. The MIM bottom plate tab also broke Magic's metal3 spacing rules next to the cap's own metal3, so vss reaches it through the cap's metal4 strip.
 
 ## Comparator offset from layout coupling
-On the first extracted StrongARM, 1 mV decisions came out wrong at 1.0 and 1.25 V common mode (1.15 to 1.65 mV of offset). ck coupled 0.06 fF more into sbi than into rbi through a track that crossed the latch. After that track was moved, 0.25 to 0.75 mV remained from 0.02 to 0.1 fF imbalances of xp, xn, sbi and rbi, and about 0.35 mV from ck coupling more into inn than into inp. The latch is now drawn mirror-symmetric, both gate tracks run the full width, and the input pair sits between vss shields. The extracted offset is within 0.05 mV at the three corners and common modes. A decision at 1 mV moves by about 20 mV of offset per fF of imbalance, so any edit near xp, xn, sbi, rbi or ck must be checked with the core_strongarm bench.
+On the first extracted StrongARM, 1 mV decisions came out wrong at 1.0 and 1.25 V common mode (1.15 to 1.65 mV of offset). ck coupled 0.06 fF more into sbi than into rbi through a track that crossed the latch. After that track was moved, 0.25 to 0.75 mV remained from 0.02 to 0.1 fF imbalances of xp, xn, sbi and rbi, and about 0.35 mV from ck coupling more into inn than into inp. The latch was then drawn mirror-symmetric, both gate tracks run the full width, and the input pair sits between vss shields. The extracted offset was within 0.05 mV at the three corners and common modes. The latch pairs are now in 2x2 common centroid (next entry). A decision at 1 mV moves by about 20 mV of offset per fF of imbalance, so any edit near xp, xn, sbi, rbi or ck must be checked with the core_strongarm bench.
+
+## StrongARM latch pairs in common centroid
+The mirror-symmetric latch had its pairs side by side (D M3 M4 D), not in common centroid. Two single-row attempts (D M3 M4 M4 M3 D, and D M3 M4 D M4 M3 D, 1 um fingers with matching pfet rows and dummies) passed DRC and LVS, but left 0.15 to 0.23 fF of imbalance between the latch nodes, offsets of -1.1 to +0.7 mV, and decision_1mv failed at tt and slow. A single row of four devices in common centroid can't also be its own mirror image with the sides swapped. The adopted drawing puts each pair in a 2x2 (D M3 M4 D above D M4 M3 D, and the same for M5 and M6), each device as two 1 um halves, with the latch nodes crossing once in the middle of each 2x2, one crossing on each metal layer. Extracted, sbi and rbi carry 7.510 and 7.500 fF, the offset is -0.025 to +0.175 mV over the corners and common modes, and decision_1mv is 0.91, 1.54 and 0.79 ns (`signoff run signoff/core.toml`). Two variants were not adopted. vdd shields between the precharge clock wiring and the pfet crossing balanced the clock coupling but moved the offset 0.05 mV the wrong way, because the extra coupling on rbi had been cancelling the extra load on sbi. Swapping the nfet jog heights left 0.023 fF between the latch nodes on extraction alone.
 
 ## Mirror copies off at fast
 With 32/2 units under 32/0.5 cascodes the core_pmirror bench gave every copy 1.5 to 1.8% above its master at fast, in the extracted layout and in the schematic alike. The master cascodes sit at the edge of saturation there (af - dfuse = 0.12 V), so the masters see a different drain than the copies. With the adopted mirror below the copies sit 0.8 to 0.9% above their masters at fast (extracted, `signoff sim signoff/core.toml core_pmirror --corner fast`). The error is common to the copies of both masters, so it cancels in the fuse to reference ratio. The block row holds the ratio of the hold copy to the packet master's copy. With 32/2 units under 32/0.5 cascodes it was 0.35 to 0.38% at the three corners on the extracted pmirror, against the 0.3% that the mirror takes of the ratio budget. Most of that error comes from hold (1.0 V) and ipk (0.65 V) sitting at different levels, through the output resistance of the copies.
