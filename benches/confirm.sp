@@ -1,6 +1,6 @@
 cinfuse confirm bench: power-up read with confirm, two marginal fuses after opposite histories
 
-.param tramp=0.4u trst=0.6u tstart=0.82u single=0 margin=0 addr=5 verify=0 confirm=1
+.param tramp=0.2u trst=0.3u tstart=0.42u single=0 margin=0 addr=5 verify=0 confirm=1
 .include $ROOT/benches/cinfuse_bench.inc
 
 .control
@@ -16,7 +16,12 @@ set ncount = 32
 set span = 924
 set nocounts
 source $ROOT/benches/read.ngs
+* READ LENGTH
+* Each re-read adds a park cycle, 20 free and 256 counted to the read.
+let base_cycles = settle_cycles + 6*(park_cycles + free_cycles + 32)
+let rereads = (floor((tdone - tbusy)/40n + 0.5) - base_cycles)/(park_cycles + free_cycles + 256)
 echo "errors = $&errors"
+echo "rereads = $&rereads"
 echo "marginal_errors = $&marginal_errors"
 echo "hold_min_v = $&hold_lo"
 echo "hold_max_v = $&hold_hi"

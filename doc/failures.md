@@ -66,7 +66,10 @@ The dummy's plate joined to the first source strip counted as wide metal, 0.21 u
 In the first packet layout lvs failed on the cascode bias diode pair. Its source and the MIM bottom plate reached vss only through the substrate, because their tap bar did not touch the ring. The bar now runs into the ring. The MIM bottom plate tab also broke Magic's metal3 spacing rules next to the cap's own metal3, so vss reaches it through the cap's metal4 strip.
 
 ## Comparator offset from layout coupling
-On the first extracted StrongARM, 1 mV decisions came out wrong at 1.0 and 1.25 V common mode (1.15 to 1.65 mV of offset). ck coupled 0.06 fF more into sbi than into rbi through a track that crossed the latch. After that track was moved, 0.25 to 0.75 mV remained from 0.02 to 0.1 fF imbalances of xp, xn, sbi and rbi, and about 0.35 mV from ck coupling more into inn than into inp. The latch is now drawn mirror-symmetric, both gate tracks run the full width, and the input pair sits between vss shields. The extracted offset is within 0.05 mV at the three corners and common modes. A decision at 1 mV moves by about 20 mV of offset per fF of imbalance, so any edit near xp, xn, sbi, rbi or ck must be checked with the core_strongarm bench.
+On the first extracted StrongARM, 1 mV decisions came out wrong at 1.0 and 1.25 V common mode (1.15 to 1.65 mV of offset). ck coupled 0.06 fF more into sbi than into rbi through a track that crossed the latch. After that track was moved, 0.25 to 0.75 mV remained from 0.02 to 0.1 fF imbalances of xp, xn, sbi and rbi, and about 0.35 mV from ck coupling more into inn than into inp. The latch was then drawn mirror-symmetric, both gate tracks run the full width, and the input pair sits between vss shields. The extracted offset was within 0.05 mV at the three corners and common modes. The latch pairs are now in 2x2 common centroid (next entry). A decision at 1 mV moves by about 20 mV of offset per fF of imbalance, so any edit near xp, xn, sbi, rbi or ck must be checked with the core_strongarm bench.
+
+## StrongARM latch pairs in common centroid
+The mirror-symmetric latch had its pairs side by side (D M3 M4 D), not in common centroid. Two single-row attempts (D M3 M4 M4 M3 D, and D M3 M4 D M4 M3 D, 1 um fingers with matching pfet rows and dummies) passed DRC and LVS, but left 0.15 to 0.23 fF of imbalance between the latch nodes, offsets of -1.1 to +0.7 mV, and decision_1mv failed at tt and slow. A single row of four devices in common centroid can't also be its own mirror image with the sides swapped. The adopted drawing puts each pair in a 2x2 (D M3 M4 D above D M4 M3 D, and the same for M5 and M6), each device as two 1 um halves, with the latch nodes crossing once in the middle of each 2x2, one crossing on each metal layer. Extracted, sbi and rbi carry 7.510 and 7.500 fF, the offset is -0.025 to +0.175 mV over the corners and common modes, and decision_1mv is 0.91, 1.54 and 0.79 ns (`signoff run signoff/core.toml`). Two variants were not adopted. vdd shields between the precharge clock wiring and the pfet crossing balanced the clock coupling but moved the offset 0.05 mV the wrong way, because the extra coupling on rbi had been cancelling the extra load on sbi. Swapping the nfet jog heights left 0.023 fF between the latch nodes on extraction alone.
 
 ## Mirror copies off at fast
 With 32/2 units under 32/0.5 cascodes the core_pmirror bench gave every copy 1.5 to 1.8% above its master at fast, in the extracted layout and in the schematic alike. The master cascodes sit at the edge of saturation there (af - dfuse = 0.12 V), so the masters see a different drain than the copies. With the adopted mirror below the copies sit 0.8 to 0.9% above their masters at fast (extracted, `signoff sim signoff/core.toml core_pmirror --corner fast`). The error is common to the copies of both masters, so it cancels in the fuse to reference ratio. The block row holds the ratio of the hold copy to the packet master's copy. With 32/2 units under 32/0.5 cascodes it was 0.35 to 0.38% at the three corners on the extracted pmirror, against the 0.3% that the mirror takes of the ratio budget. Most of that error comes from hold (1.0 V) and ipk (0.65 V) sitting at different levels, through the output resistance of the copies.
@@ -88,3 +91,15 @@ The first `make linearity` failed at tt. The model's block-run helper wrote ngsp
 
 ## Controller flow stuck in detailed routing
 The first flow runs at the default core margin of 1 um never finished detailed routing. The last met4 power stripe ends 0.4 um inside the right die edge, and the pin placer put met3 pins over its via pads, which left 16 spacing violations to VSS. By iteration 21 of 64 each pass took several minutes. With CORE_MARGIN = 4 the route finishes clean (`make flow`, 0 violations). A second fault is in the tool. check_drc, run in the same session after extract_parasitics, reports about 1,400 shorts and spacing errors on a database that a fresh session finds clean. The routing and antenna checks therefore run before the final report's extraction (flow/final_checks.tcl).
+
+## Clock gate left open by a controller that was never reset
+The first current run with the clock gate read 6.95 uA with en low, and the clock still ran through the gate. The gate's enable sat at 0.9 V, the dac bridge's level for an unknown bit. d_cosim hands the controller a low rst_n at time zero with no falling edge, so the asynchronous reset never fired, and with the clock stopped no edge ever reset the flops either. The enable now also holds the clock on while rst_n is low (`~rst_n | start | busy | start_sync`), so every flop sees a clock edge in reset. The logic bench checks the enable in reset and idle.
+
+## Idle current of the vth divider after power-up
+With the divider switched at its vss end, vth rested at vdd between reads, and after the supply ramp C_th charged through the 13-unit leg (65 kOhm and 5.1 pF, 0.33 us). An idle window 0.5 us after reset still read about 5 uA. The switch now cuts the leg to vdd (a pfet_01v8 8/0.15 beside an enable inverter), so vth falls to vss through the 9-unit leg and draws nothing from vdd. vth settles in about 136 ns when en rises.
+
+## Idle current measured while start was held
+The current bench held start high after its read, and the gate's enable includes start, so the clock ran on and the comparator, retime flop and clock gate drew 5.7 uA. The bench now lowers start during the read. What is left decays over microseconds, because the large mirror gates and the packet's regulator nodes settle in subthreshold once vg is grounded: 1.05 uA from 40 to 68 cycles after the read, and 0.68 uA from 150 to 198 cycles at tt (`signoff sim signoff/cinfuse.toml current --corner tt`, extracted core), which the bench now reads.
+
+## A second transient in one ngspice process
+The supply bench was meant to compare each waved fuse with the same fuse of a wave-off run in the same deck, with `tran`, `reset` and `tran` again. The Icarus shim refuses the second run ("This VVP simulation has already run and can not be reused"), so the second read had no controller. benches/supply_pair.py now runs the deck twice, wave off and on, as a command bench.
