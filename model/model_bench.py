@@ -37,15 +37,17 @@ AGREEMENT_FUSES = (0.9, 1.1, 1.0)
 # The read script samples the last count 6 cycles after busy's read ends,
 # 60 ns before the end of a 7-cycle tail.
 READ_TAIL = 7
-SUPPLY_FUSES = (1.0, 1.0, 1.0)
+SUPPLY_FUSES = (1.0, 1.0)
 WAVE = 0.1               # V peak to peak
 WAVE_EDGE = 2e-9
 LOCK_PERIODS = 4         # clock periods of the locked wave
 LOCK_AHEAD = 3e-9        # its edges end 1 ns before a rising clock edge
 FREE_PERIOD = 730e-9
 
-# Newton from zero never converges on the bias core, and gmin stepping reaches
-# the same point, so noopiter skips the plain iterations: a third of the time.
+# Plain Newton from zero fails on most of these operating points, and gmin
+# stepping then reaches the same one, so noopiter goes there at once. Over the
+# three corners that halves the iterations, though the tt bias run alone
+# converges faster without it.
 OP_OPTIONS = "reltol=1e-6 itl1=500 noopiter"
 
 # Three packets in two runs, then five in three, so that the charge of a
@@ -513,6 +515,14 @@ def read_controller(rtl_text):
 
 # TRANSISTOR READ FOR THE AGREEMENT
 
+def read_start(text):
+    """Supply ramp, reset and start times of the margin bench, which the agreement read repeats."""
+    match = re.search(r"^\.param\s+(tramp=[\d.]+u\s+trst=[\d.]+u\s+tstart=[\d.]+u)\s", text, re.M)
+    if match is None:
+        raise BlockError("the margin bench sets no tramp, trst and tstart")
+    return match.group(1)
+
+
 def read_deck(setup):
     """A margin read of three fuses on the whole IP, as the margin bench runs it."""
     text = (ROOT / "benches/cinfuse_bench.inc").read_text()
@@ -533,7 +543,8 @@ def read_deck(setup):
     kfuse = list(AGREEMENT_FUSES) + [1] * (16 - count)
     lines = ["model agreement: margin read of fuses at %s" % ", ".join("%g" % k for k in AGREEMENT_FUSES)]
     lines += header(setup, sense_core=False)
-    lines += [".param tramp=0.4u trst=0.6u tstart=0.82u single=0 margin=1 addr=%d verify=0 confirm=0" % (count - 1), text]
+    timing = read_start((ROOT / "benches/margin.sp").read_text())
+    lines += [".param %s single=0 margin=1 addr=%d verify=0 confirm=0" % (timing, count - 1), text]
     run = ["set kfuse = ( %s )" % " ".join("%g" % k for k in kfuse),
            "set judge = ( %s )" % " ".join(["1"] * count + ["0"] * (16 - count)),
            "set first = 0", "set last = %d" % (count - 1), "set ncount = 256", "set tail = %d" % READ_TAIL,
@@ -545,14 +556,14 @@ def read_deck(setup):
 # SUPPLY WAVES OF THE SUPPLY BENCH
 
 def supply_waves(controller):
-    """Mean vdd change in each period of the supply bench's read: fuse 0 clean, fuse 1 under
-    the wave locked to clk/4 and fuse 2 under the free-running wave, each ending within its fuse."""
+    """Mean vdd change in each period of the supply bench's read: fuse 0 under the wave locked
+    to clk/4 and fuse 1 under the free-running wave, each ending within its fuse."""
     fuse_cycles = controller.park_cycles + controller.free_cycles + controller.margin_length
     cycles = controller.settle_cycles + len(SUPPLY_FUSES) * fuse_cycles
     first = controller.settle_cycles * model.PERIOD
-    locked = model.square_wave(cycles, first + fuse_cycles * model.PERIOD - LOCK_AHEAD, LOCK_PERIODS * model.PERIOD,
+    locked = model.square_wave(cycles, first - LOCK_AHEAD, LOCK_PERIODS * model.PERIOD,
                                WAVE_EDGE, fuse_cycles // LOCK_PERIODS, WAVE)
-    free = model.square_wave(cycles, first + 2 * fuse_cycles * model.PERIOD, FREE_PERIOD, WAVE_EDGE,
+    free = model.square_wave(cycles, first + fuse_cycles * model.PERIOD, FREE_PERIOD, WAVE_EDGE,
                              int(fuse_cycles * model.PERIOD // FREE_PERIOD), WAVE)
     return locked + free
 
@@ -619,7 +630,8 @@ def model_bench(setup, controller):
     print("offset_mean_mv = %.4g" % (1e3 * loop.offset_mean))
     print("offset_sigma_mv = %.4g" % (1e3 * loop.offset_sigma))
     print("note: the supply enters the model only as the DC slope of the fuse to packet ratio, applied to the mean "
-          "supply of each period. Coupling of its edges into hold and vth, and the change of vth, are not modelled.")
+          "supply of each period. Coupling of its edges into hold and vth, and the DC change of vth with vdd, "
+          "are not modelled.")
 
     (worst, errors), (wrong, counts), verify_reads = part_reads(loop, verify_loop, controller)
     for k, error in zip(K_POINTS, errors):
@@ -645,8 +657,8 @@ def model_bench(setup, controller):
     print("verify_errors = %d" % wrong)
 
     shifts = model.supply_shift(loop, controller, SUPPLY_FUSES, supply_waves(controller))
-    print("supply_shift_locked = %d" % shifts[1])
-    print("supply_shift_free = %d" % shifts[2])
+    print("supply_shift_locked = %d" % shifts[0])
+    print("supply_shift_free = %d" % shifts[1])
     print("supply_shift = %d" % shifts.max())
 
 

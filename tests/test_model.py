@@ -116,15 +116,16 @@ def check_supply_wave(failed):
     controller = CONTROLLER
     fuse = controller.park_cycles + controller.free_cycles + controller.margin_length
     waves = 1e3 * bench.supply_waves(controller)
-    start = controller.settle_cycles + fuse
-    if len(waves) != controller.settle_cycles + 3 * fuse:
-        failed.append("supply waves last %d cycles, the read %d" % (len(waves), controller.settle_cycles + 3 * fuse))
+    start = controller.settle_cycles
+    if len(waves) != start + 2 * fuse:
+        failed.append("supply waves last %d cycles, the read %d" % (len(waves), start + 2 * fuse))
     elif not (np.all(waves[:start - 1] == 0) and np.isclose(waves[start - 1], -2.5)
-              and np.allclose(waves[start:start + 4], [-50, -45, 50, 45]) and np.all(waves[start + fuse - 1:start + fuse] == 0)
-              and np.isclose(waves[start + fuse - 2], 47.5) and np.isclose(waves[start + fuse], -48.75)
-              and np.isclose(waves[start + fuse + 8], -50) and np.isclose(waves[start + fuse + 9], 35)
-              and np.isclose(waves[start + fuse + 10], 50)):
-        failed.append("supply waves: fuse 0 clean, the locked wave from fuse 1 and the free one from fuse 2: %s"
+              and np.allclose(waves[start:start + 4], [-50, -45, 50, 45])
+              and np.isclose(waves[start + fuse - 2], 47.5) and waves[start + fuse - 1] == 0
+              and np.isclose(waves[start + fuse], -48.75) and np.isclose(waves[start + fuse + 8], -50)
+              and np.isclose(waves[start + fuse + 9], 35) and np.isclose(waves[start + fuse + 10], 50)
+              and np.all(waves[start + fuse + 274:] == 0)):
+        failed.append("supply waves: the locked wave from fuse 0, the free one from fuse 1: %s"
                       % np.round(waves[start - 2:start + 6], 2).tolist())
 
 
@@ -326,6 +327,19 @@ def check_simulate(failed):
             failed.append("simulate: a deck that ngspice rejects must fail")
 
 
+def check_read_start(failed):
+    text = (ROOT / "benches" / "margin.sp").read_text()
+    timing = bench.read_start(text)
+    if not (timing.startswith("tramp=") and "tstart=" in timing):
+        failed.append("margin bench timing read as %s" % timing)
+    if bench.read_start(".param tramp=0.2u trst=0.3u tstart=0.42u single=0\n") != "tramp=0.2u trst=0.3u tstart=0.42u":
+        failed.append("start times of a known line read wrongly")
+    for broken in (".param tramp=0.2u tstart=0.42u single=0\n", "* .param tramp=0.2u trst=0.3u tstart=0.42u x\n",
+                   ".param tramp=0.2u trst=0.3u tstart=0.4x2u single=0\n"):
+        if not fails(bench.read_start, broken):
+            failed.append("a margin bench without its start times must fail: %s" % broken.strip())
+
+
 def check_controller(failed):
     rtl = (CASES / "model_ctrl.sv").read_text()
     expected = model.Controller(settle_cycles=40, park_cycles=2, free_cycles=17, powerup_length=32,
@@ -341,7 +355,7 @@ def main():
     checks = [check_ideal, check_packet_size, check_offset_sign, check_supply, check_park, check_supply_wave,
               check_supply_shift, check_ratio_error, check_margin_errors,
               check_noise, check_figures, check_comparator, check_bias_and_fit, check_verify, check_part_reads,
-              check_simulate, check_controller]
+              check_simulate, check_read_start, check_controller]
     for check in checks:
         check(failed)
     for line in failed:
