@@ -182,6 +182,15 @@ op
 let ifuse = 1e6*v(f7)/$rv
 echo "ifuse_k070_ua = $&ifuse"
 echo "vfuse_k070_v = $&v(f7)"
+
+* FUSE VOLTAGE AT 10 R_REF
+let rv = 10 * $rref
+set rv = "$&rv"
+alter rf7 = $rv
+op
+echo "vfuse_k10_v = $&v(f7)"
+
+* NEAR-SHORT FUSE
 let rv = 0.01 * $rref
 set rv = "$&rv"
 alter rf7 = $rv

@@ -6,8 +6,10 @@
 
 * The counts are the same at reltol 3e-3 as at the default, with a fifth
 * fewer iterations, and a count step is 0.14 V on hold. vntol 10 uV and
-* abstol 10 pA leave the counts alone and save 4% more.
-.options reltol=3e-3 vntol=1e-5 abstol=1e-11
+* abstol 10 pA leave the counts alone and save 4% more. bypass skips the
+* model of a device whose terminals have not moved, which cuts the load time
+* of a read by a third; half the devices are idle kit cells.
+.options reltol=3e-3 vntol=1e-5 abstol=1e-11 bypass=1
 
 * SUPPLY
 vsup vdd 0 pwl(0 0 {tramp} {vdd})

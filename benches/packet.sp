@@ -184,16 +184,20 @@ end
 let peaking = dump_peak - dump_low
 let bandwidth = dump_band/1e6
 
-* loop gain, packet dumping, b low at the operating point
-set loop_out = dumpl
-set loop_in = sensel
-source $ROOT/benches/loop_gain.ngs
-
 * 1 MH and 1 F leave the transient's matrix ill-conditioned: at slow Newton
 * took ten times the iterations. The break is joined for the transient.
 alter lbreak = 1n
 alter cinject = 1p
 tran 0.1n 1240n
+
+* loop gain, packet dumping, b low at the operating point
+* Sourcing a script clears ngspice's save list, so it comes after the
+* transient, on the ac plot.
+setplot ac1
+set loop_out = dumpl
+set loop_in = sensel
+source $ROOT/benches/loop_gain.ngs
+setplot tran1
 
 let failed = ac1.ac_failed
 let peaking = ac1.peaking
