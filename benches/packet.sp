@@ -3,8 +3,9 @@ packet block testbench: charge per packet, steering node and headroom
 .param vth_level=1.0
 .csparam iref={iref} period={period} tfirst={tfirst} supply={vdd}
 
-* The charge figure needs 0.01 %. At the default reltol it moves by up to 0.04 %.
-.options reltol=1e-5
+* The charge figure needs 0.01 %. At the default reltol it moves by up to 0.04 %,
+* at 1e-4 by 0.003 % against 1e-5.
+.options reltol=1e-4
 
 * SUPPLIES
 Vdd vdd 0 {vdd}

@@ -217,10 +217,10 @@ set bar_y [expr {$switch_y + 0.9}]
 set switch_pad [expr {$switch_y - 0.64}]
 set xf [slot_x 9]
 set xr [slot_x 10]
-device MPF sky130_fd_pr__pfet_01v8 [expr {$xf - 0.7}] $switch_y w 1 l 0.15 nf 1 guard 0 topc 0 botc 1
-device MSF sky130_fd_pr__pfet_01v8 [expr {$xf + 0.7}] $switch_y w 1 l 0.15 nf 1 guard 0 topc 0 botc 1
-device MSR sky130_fd_pr__pfet_01v8 [expr {$xr - 0.7}] $switch_y w 1 l 0.15 nf 1 guard 0 topc 0 botc 1
-device MPR sky130_fd_pr__pfet_01v8 [expr {$xr + 0.7}] $switch_y w 1 l 0.15 nf 1 guard 0 topc 0 botc 1
+device MPF sky130_fd_pr__pfet_01v8_lvt [expr {$xf - 0.8}] $switch_y w 1 l 0.35 nf 1 guard 0 topc 0 botc 1
+device MSF sky130_fd_pr__pfet_01v8_lvt [expr {$xf + 0.8}] $switch_y w 1 l 0.35 nf 1 guard 0 topc 0 botc 1
+device MSR sky130_fd_pr__pfet_01v8_lvt [expr {$xr - 0.8}] $switch_y w 1 l 0.35 nf 1 guard 0 topc 0 botc 1
+device MPR sky130_fd_pr__pfet_01v8_lvt [expr {$xr + 0.8}] $switch_y w 1 l 0.35 nf 1 guard 0 topc 0 botc 1
 
 # gf and gr from the pads down to the shared strips
 foreach x [list $xf $xr] {
@@ -232,13 +232,13 @@ foreach x [list $xf $xr] {
 }
 
 # dfuse and dref strips up to their buses
-foreach {x net} [list [expr {$xf + 0.92}] dfuse [expr {$xr - 0.92}] dref] {
+foreach {x net} [list [expr {$xf + 1.12}] dfuse [expr {$xr - 1.12}] dref] {
     rect m1 [expr {$x - 0.115}] [expr {$switch_y + 0.5}] [expr {$x + 0.115}] $gate_track($net)
     via1 $x $gate_track($net)
 }
 
 # vdd strips out and down to the ring
-foreach {x side} [list [expr {$xf - 0.92}] -1 [expr {$xr + 0.92}] 1] {
+foreach {x side} [list [expr {$xf - 1.12}] -1 [expr {$xr + 1.12}] 1] {
     set drop [expr {$x + $side * 0.58}]
     rect m1 [expr {$x - 0.115}] [expr {$switch_y + 0.5}] [expr {$x + 0.115}] [expr {$bar_y + 0.115}]
     rect m1 [expr {min($x, $drop) - 0.115}] [expr {$bar_y - 0.115}] [expr {max($x, $drop) + 0.115}] [expr {$bar_y + 0.115}]
@@ -246,13 +246,13 @@ foreach {x side} [list [expr {$xf - 0.92}] -1 [expr {$xr + 0.92}] 1] {
 }
 
 # ver joins the inner pads on metal1, verb the outer ones on metal2 over it
-rect m1 [expr {$xf + 0.7}] [expr {$switch_pad - 0.115}] [expr {$xr - 0.7}] [expr {$switch_pad + 0.115}]
+rect m1 [expr {$xf + 0.8}] [expr {$switch_pad - 0.115}] [expr {$xr - 0.8}] [expr {$switch_pad + 0.115}]
 pin ver m1 [expr {($xf + $xr) / 2}] $switch_pad
-foreach x [list [expr {$xf - 0.7}] [expr {$xr + 0.7}]] {
+foreach x [list [expr {$xf - 0.8}] [expr {$xr + 0.8}]] {
     via1 $x $switch_pad
 }
-track m2 [expr {$xf - 0.83}] [expr {$xr + 0.83}] $switch_pad 0.36
-pin verb m2 [expr {$xf - 0.7}] $switch_pad
+track m2 [expr {$xf - 0.93}] [expr {$xr + 0.93}] $switch_pad 0.36
+pin verb m2 [expr {$xf - 0.8}] $switch_pad
 
 # Dummies plated onto the ring
 rect m1 $ring_left $pad_bottom [expr {[strip_x 0] + 0.115}] $mirror_top

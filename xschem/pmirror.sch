@@ -148,27 +148,27 @@ C {lab_pin.sym} 460 1850 0 0 {name=lh2_D sig_type=std_logic lab=ar}
 C {lab_pin.sym} 420 1820 0 0 {name=lh2_G sig_type=std_logic lab=gr}
 C {lab_pin.sym} 460 1790 0 0 {name=lh2_S sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 460 1820 0 0 {name=lh2_B sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 880 1820 0 0 {name=MSF W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 880 1820 0 0 {name=MSF W=1 L=0.35 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 900 1850 0 0 {name=lh3_D sig_type=std_logic lab=gf}
 C {lab_pin.sym} 860 1820 0 0 {name=lh3_G sig_type=std_logic lab=ver}
 C {lab_pin.sym} 900 1790 0 0 {name=lh3_S sig_type=std_logic lab=dfuse}
 C {lab_pin.sym} 900 1820 0 0 {name=lh3_B sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 1320 1820 0 0 {name=MPF W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1320 1820 0 0 {name=MPF W=1 L=0.35 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1340 1850 0 0 {name=lh4_D sig_type=std_logic lab=gf}
 C {lab_pin.sym} 1300 1820 0 0 {name=lh4_G sig_type=std_logic lab=verb}
 C {lab_pin.sym} 1340 1790 0 0 {name=lh4_S sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1340 1820 0 0 {name=lh4_B sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 880 2080 0 0 {name=MSR W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 880 2080 0 0 {name=MSR W=1 L=0.35 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 900 2110 0 0 {name=lh5_D sig_type=std_logic lab=gr}
 C {lab_pin.sym} 860 2080 0 0 {name=lh5_G sig_type=std_logic lab=ver}
 C {lab_pin.sym} 900 2050 0 0 {name=lh5_S sig_type=std_logic lab=dref}
 C {lab_pin.sym} 900 2080 0 0 {name=lh5_B sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 1320 2080 0 0 {name=MPR W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1320 2080 0 0 {name=MPR W=1 L=0.35 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1340 2110 0 0 {name=lh6_D sig_type=std_logic lab=gr}
 C {lab_pin.sym} 1300 2080 0 0 {name=lh6_G sig_type=std_logic lab=verb}
 C {lab_pin.sym} 1340 2050 0 0 {name=lh6_S sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1340 2080 0 0 {name=lh6_B sig_type=std_logic lab=vdd}
 T {second half of the fuse master, off in a verify read} 60 1770 0 0 0.2 0.2 {}
 T {second half of the reference master} 500 1770 0 0 0.2 0.2 {}
-T {gate pass, on in a normal read; gate only, so no DC drop} 940 1770 0 0 0.2 0.2 {}
+T {gate pass, on in a normal read; gate only, so no DC drop. lvt, since it passes dfuse at 0.76 V with its gate at vss at ss, -40 C} 940 1770 0 0 0.2 0.2 {}
 T {gate pull-up, on in a verify read} 1380 1770 0 0 0.2 0.2 {}

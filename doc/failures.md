@@ -103,3 +103,9 @@ The current bench held start high after its read, and the gate's enable includes
 
 ## A second transient in one ngspice process
 The supply bench was meant to compare each waved fuse with the same fuse of a wave-off run in the same deck, with `tran`, `reset` and `tran` again. The Icarus shim refuses the second run ("This VVP simulation has already run and can not be reused"), so the second read had no controller. benches/supply_pair.py now runs the deck twice, wave off and on, as a command bench.
+
+## Master halves left off at slow
+The first verify switches were pfet_01v8 pass devices, with the gate at vss in a normal read. At ss, 1.62 V, -40 C dfuse and dref sit at 0.76 V, so the pass device saw 0.76 V of V_SG against a threshold near 0.8 V and hardly conducted. The switched halves floated towards vdd, and every copy of the mirror ran well above its master: vth sat at 1.18 V against 0.975 V, and headroom_slow fell to -40 mV in the column bench (icn copy cascode). mirror_ratio stayed met, because both masters lost their halves alike and the loop's ratio cancels a common error. The pass and pull-up devices are now pfet_01v8_lvt of 1/0.35, and vth at slow is 0.973 V again (bias bench, schematic pmirror). A core row on the copy error of each copy against its own master (mirror_copy) now catches a master half left off.
+
+## Device saves lost after sourcing a script
+The packet bench's headroom and charge figures gave no value once the dump regulator's loop-gain lines moved into a sourced script. ngspice clears its save list when a script is sourced, so the transient saved every node and none of the device parameters, and ran slower too. The script is now sourced after the transient, on the ac plot.
