@@ -1,6 +1,6 @@
 # cinfuse
 
-cinfuse is the fuse read path of the trim and configuration bank of automotive power and sensor-interface chips. It reads a column of sixteen one-time-programmable fuses in SKY130 at 1.8 V with a first-order delta-sigma loop. The selected fuse and a res_high_po reference each carry a current set by a common follower gate, so the fuse current charges a hold capacitor while a steered packet of 2.5 times the reference current is taken away on every clock where the comparator finds hold above vth. The ones density is R_ref / (2.5 R_fuse), 0.4 for a fuse at the reference value. A SystemVerilog controller counts the steered bits over 32 cycles (power-up read, threshold 13) or 256 cycles (margin read, threshold 102). A count below the threshold reads as blown (bit 1).
+cinfuse is the fuse read path of the trim and configuration bank of automotive power and sensor-interface chips. It reads a column of sixteen one-time-programmable fuses in SKY130 at 1.8 V with a first-order delta-sigma loop. The selected fuse and a res_high_po reference each carry a current set by a common follower gate, so the fuse current charges a hold capacitor while a steered packet of 2.5 times the reference current is taken away on every clock where the comparator finds hold above vth. The ones density is R_ref / (2.5 R_fuse), 0.4 for a fuse at the reference value. A SystemVerilog controller counts the steered bits over 32 cycles (power-up read, threshold 13) or 256 cycles (margin read, threshold 102). A count below the threshold reads as blown (bit 1). Three modes go beyond the power-up and margin reads: a verify read against R_ver = 2 R_ref after programming, a marginal flag with an optional confirming margin re-read, and a power-down in which the IP stops its clocks and draws under 1 uA between reads.
 
 ## Block diagram
 
@@ -11,32 +11,33 @@ cinfuse is the fuse read path of the trim and configuration bank of automotive p
                           |        |          |       |            |
                           |        bl         |       rn        pmirror
                           |   fuse_column     |   ref_leg          |
-                          |   16 selects,     |   select, R_ref    |
-                          |   park leg        |                    |
+                          |   16 selects,     |   R_ref, R_ver,    |
+                          |   park leg        |   a select each    |
                      pmirror -- I_fuse --> hold <-- 2.5 I_ref -- packet <-- b, bb
                           |                 |                       ^
                           +-- I_ref --> vth +--> strongarm --> sr_latch --> retime --+--> controller
                                         |        ^ ck                       ^ ck fall |    (d_cosim)
-                                    hold_caps (C_hold, C_th, R_th)                    +--> sel, park, en
+                                    hold_caps (C_hold, C_th, R_th)                    +--> sel, park, en, rsel, vsel
+ clk --> clock gate --> clkbuf --> ck                                                 +--> ckon
 ```
 
 | Block | Contents |
 |---|---|
 | replica_bias | 5 uA into a diode-connected nfet_01v8 (5 of the follower's 11 fingers), a dummy select and R_rep = 2.2 R_ref, so V_F = 0.275 V at typical. en low pulls vg to ground. |
 | follower_pair | two nfet_01v8 source followers, 44/0.5 each, on vg |
-| ref_leg | dummy select and R_ref = 25 kOhm as five 5 kOhm res_high_po units |
+| ref_leg | R_ref = 25 kOhm as five 5 kOhm res_high_po units and R_ver = 2 R_ref as ten, each behind its own 6/0.25 dummy select, gated by rsel and vsel |
 | fuse_column | sixteen 6/0.25 select nfets and the park leg (select and an R_ref copy) |
-| pmirror | pfet_01v8_lvt wide-swing cascode mirror, 64/4 units under 64/0.5 cascodes. Copies of I_fuse to hold and of I_ref to the packet, its cascode bias and vth. |
+| pmirror | pfet_01v8_lvt wide-swing cascode mirror, 64/4 units under 64/0.5 cascodes. Copies of I_fuse to hold and of I_ref to the packet, its cascode bias and vth. Each master is two 32/4 halves, and in a verify read lvt gate switches (1/0.35) tie the second half's gate to vdd, so the copies keep a normal read's currents while the legs run at half current. |
 | packet | nfet_01v8 master of 2 units and output of 5 units (8/2), cascoded, steered above the cascode to hold or to a dump node regulated to vth. The regulator's sense input is a port, joined to dump in the sense core, so a bench can break the loop there. |
-| hold_caps | C_hold 9 pF and C_th 5 pF (cap_mim_m3_1). R_th is 9 units to vss and 13 to vdd, so vth = I_ref (Ra \|\| Rb) + 0.41 vdd and follows res_high_po a third as much as a plain 3.6 R_ref would |
+| hold_caps | C_hold 9 pF and C_th 5 pF (cap_mim_m3_1). R_th is 9 units to vss and 13 to vdd, so vth = I_ref (Ra \|\| Rb) + 0.41 vdd and follows res_high_po a third as much as a plain 3.6 R_ref would. A pfet_01v8 (8/0.15) cuts the leg to vdd while en is low, and vth then rests at vss. |
 | strongarm | StrongARM latch with an nfet_01v8_lvt input pair |
 | sr_latch | NAND SR latch from kit cells |
 | retime | kit dfrtn_1 on the falling clock edge, make-before-break b and bb |
-| clkbuf | two kit clock inverters |
-| sel_driver | kit buf_1 cells between the controller's bridges and every analog gate |
-| controller | rtl/cinfuse_ctrl.sv, run in ngspice through d_cosim and Icarus |
+| clkbuf | kit clock gate (dlclkp_1) at the clk pin, then two kit clock inverters. The gate is open while start, busy or a bit of the start synchroniser is high, or rst_n is low, so every clock of the IP stops between reads. |
+| sel_driver | twenty kit buf_1 cells between the controller's bridges and every analog gate (16 selects, park, en, rsel, vsel) |
+| controller | rtl/cinfuse_ctrl.sv, run in ngspice through d_cosim and Icarus: sequencer, counter, threshold compare, marginal flags, confirm re-reads, reference select and clock-gate enable |
 
-Leaf blocks are xschem schematics in xschem/. spice/sense_core.spice and spice/cinfuse.spice instantiate them. The sense core (follower_pair, pmirror, packet and strongarm) is drawn by one Magic Tcl script a block in layout/, with the kit's device generators and straight metal. Matched devices sit in common centroid with dummies at the ends: the follower fingers interdigitated, the mirror's seven L = 4 units in one array under a matching cascode row, the packet's 2 master and 5 output units in one row (O O M O M O O) under their cascodes, and the StrongARM's input pair and latch pairs cross-coupled. `make layout` writes build/layout/BLOCK.gds, and every bench simulates the extracted netlist (capacitance only) of these four blocks. The rest stays schematic, with estimated wire loads on the nets between blocks.
+Leaf blocks are xschem schematics in xschem/. spice/sense_core.spice and spice/cinfuse.spice instantiate them. The sense core (follower_pair, pmirror, packet and strongarm) is drawn by one Magic Tcl script a block in layout/, with the kit's device generators and straight metal. Matched devices sit in common centroid with dummies at the ends: the follower fingers interdigitated, the mirror's seven L = 4 units in one array under a matching cascode row, the packet's 2 master and 5 output units in one row (O O M O M O O) under their cascodes, the StrongARM's input pair cross-coupled and each latch pair in a 2x2 of half devices with dummies, and the two verify switches of each master half beside it. `make layout` writes build/layout/BLOCK.gds, and every bench simulates the extracted netlist (capacitance only) of these four blocks. The rest stays schematic, with estimated wire loads on the nets between blocks.
 
 Area and wiring capacitance of the drawn blocks come from the extraction of signoff/core.toml in the same CI run.
 
@@ -65,12 +66,23 @@ The plot shows the loop at tt while a 0.7 R_ref fuse and then a 1.4 R_ref fuse a
 | single | input | 1 reads only the fuse at addr, 0 reads fuses 0 to addr |
 | addr3..addr0 | input | fuse to read, or the last fuse of a column read |
 | margin | input | 0 for a power-up read (32 cycles), 1 for a margin read (256 cycles) |
+| verify | input | 1 compares each fuse with R_ver = 2 R_ref in place of R_ref, taken at start |
+| confirm | input | 1 makes a power-up read re-read each marginal fuse as a margin read, taken at start |
 | f15..f0 | analog | fuse terminals, each fuse lies between f[i] and vss |
 | data15..data0 | output | fuse bits, 1 is blown |
 | count8..count0 | output | count of the last fuse read |
 | busy, done | output | read in progress, data valid |
+| marginal15..marginal0 | output | the fuse's count lay within 2 of the power-up threshold (11 to 15) or within 4 of the margin threshold (98 to 106) |
 
-A read raises en and settles for 39 cycles with the park leg selected. Each fuse then takes one cycle on the park leg, which pulls bl back to V_F after an open fuse, is selected, runs the loop free for 20 uncounted cycles and counts N steered bits. Hold is never reset. count changes once a fuse, at the end of its counted cycles. A power-up read of the whole column takes 39 + 16 x 53 cycles (35.5 us), and a margin read of one fuse 277 cycles.
+A read raises en and settles for 39 cycles with the park leg selected. Each fuse then takes one cycle on the park leg, which pulls bl back to V_F after an open fuse, is selected, runs the loop free for 20 uncounted cycles and counts N steered bits. Hold is never reset. count changes once a fuse, at the end of its counted cycles. A power-up read of the whole column takes 39 + 16 x 53 cycles (35.5 us), and a margin read of one fuse 277 cycles. A change of margin, verify or confirm during a read acts at the next start.
+
+## Modes
+
+Verify read. After programming, a fuse is read against R_ver = 2 R_ref with verify and margin high, so that a blown fuse keeps a margin of a factor of two. The decision stays at the loop's best point (balanced followers at R_fuse = R_ver), so a verify read is as accurate as a normal read. The fuse and reference legs then carry half current, and the mirror switches half of each master out by its gate, so hold, the packet and vth see a normal read's currents (6 to 10% more, because V_F rises a little at half current). The park leg stays on R_ref, where the parked loop balances at a density near 0.8. A verify read is a margin read, 277 cycles a fuse.
+
+Marginal flag and confirm. marginal[i] is set for a fuse whose count lies within the band of its threshold. With confirm high, a power-up read re-reads each flagged fuse at once as a margin read (one park cycle, 20 free and 256 counted) and stores that decision, and count shows the re-read's count. Two starts can then disagree only on a fuse within the margin read's own resolution. The longest power-up read with confirm takes 39 + 16 x 330 cycles (212.8 us). A margin read never re-reads.
+
+Power-down. Between reads (en low) the clock gate stops every clock of the IP, vg is held at ground and the vth divider is cut, so the vdd pin draws under 1 uA at typical, apart from the 5 uA that the bias input sinks. The gate opens on start and stays open until the start synchroniser has flushed after busy falls. vth and the mirrors settle within the 39 settle cycles after en rises.
 
 ## Results
 
