@@ -15,7 +15,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "supply.sp"
 WAVE_LINE = "alterparam wave = 0.1"
-NAMES = ("count_locked", "count_free")
+NAMES = ("count_locked", "count_free", "wrong_decisions")
 FIGURE = re.compile(r"^(\w+) = (\S+)\s*$")
 FAILURE = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|no such vector|"
                      r"can not be reused|failed!", re.I)
@@ -33,6 +33,8 @@ def read_counts(text, source):
             raise ValueError("%s: %s is not a number" % (source, match.group(1)))
         if value != int(value) or not 0 <= value <= 256:
             raise ValueError("%s: %s = %s is not a margin-read count" % (source, match.group(1), match.group(2)))
+        if match.group(1) in found:
+            raise ValueError("%s: %s printed twice" % (source, match.group(1)))
         found[match.group(1)] = int(value)
     missing = [name for name in NAMES if name not in found]
     if missing:
@@ -101,9 +103,10 @@ def main():
         print("supply bench failed: %s" % error, file=sys.stderr)
         return 1
     locked, free, worst = shifts(off, on)
-    for name in NAMES:
+    for name in NAMES[:2]:
         print("%s_off = %d" % (name, off[name]))
         print("%s_on = %d" % (name, on[name]))
+    print("wrong_decisions = %d" % (off["wrong_decisions"] + on["wrong_decisions"]))
     print("shift_locked = %d" % locked)
     print("shift_free = %d" % free)
     print("count_shift = %d" % worst)

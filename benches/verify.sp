@@ -32,6 +32,8 @@ set first = 0
 set last = 1
 set ncount = 256
 set kref = 2
+* the second read adds its decisions
+set more_reads
 source $ROOT/benches/read.ngs
 let verify_read_errors = errors
 let verify_hold_lo = hold_lo
@@ -62,6 +64,7 @@ let headroom_mv = 1000*headroom
 
 * POWER-UP READ AFTER THE MODE CHANGE
 set decode_only
+unset more_reads
 set rise = 2
 set judge = ( 0 0 1 1 0 0 0 0 0 0 0 0 0 0 0 0 )
 set last = 3

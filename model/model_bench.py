@@ -667,7 +667,8 @@ def agreement_bench(setup, controller):
     report(loop, bias)
     counts = model.margin_read(loop, controller, list(AGREEMENT_FUSES), model.nominal_parts(1))[0]
     names = ["transistor_%s" % k_name(k) for k in AGREEMENT_FUSES]
-    transistor = read_figures(simulate(setup.folder, "read", read_deck(setup)), names, "transistor read")
+    transistor = read_figures(simulate(setup.folder, "read", read_deck(setup)), names + ["wrong_decisions"],
+                              "transistor read")
     differences = []
     for index, k in enumerate(AGREEMENT_FUSES):
         measured = transistor[names[index]]
@@ -675,6 +676,7 @@ def agreement_bench(setup, controller):
         print("transistor_%s = %d" % (k_name(k), measured))
         differences.append(abs(counts[index] - measured))
     print("count_diff = %d" % max(differences))
+    print("wrong_decisions = %d" % transistor["wrong_decisions"])
 
 
 def main(arguments):

@@ -62,9 +62,9 @@ def check_bench_files(failed):
 
 
 def check_supply_pair(failed):
-    log = "fuse 0 k 1 count 101 bit 0 expected 0\ncount_locked = 101\ncount_free = 103\n"
+    log = "fuse 0 k 1 count 101 bit 0 expected 0\ncount_locked = 101\ncount_free = 103\nwrong_decisions = 2\n"
     off = supply_pair.read_counts(log, "case")
-    if off != {"count_locked": 101, "count_free": 103}:
+    if off != {"count_locked": 101, "count_free": 103, "wrong_decisions": 2}:
         failed.append("supply_pair: counts misread as %s" % off)
     on = {"count_locked": 104, "count_free": 102}
     if supply_pair.shifts(off, on) != (3, 1, 3):
@@ -75,9 +75,10 @@ def check_supply_pair(failed):
     if supply_pair.shifts(off, swapped)[2] != 4:
         failed.append("supply_pair: the worst shift must come from the free wave here")
     for garbled in [log.replace("count_free = 103", "count_free = x"), log.replace("count_locked = 101\n", ""),
-                    log.replace("count_locked = 101", "count_locked = 101.5")]:
+                    log.replace("count_locked = 101", "count_locked = 101.5"),
+                    log.replace("wrong_decisions = 2\n", ""), log + "wrong_decisions = 0\n"]:
         if not raises(supply_pair.read_counts, garbled, "case"):
-            failed.append("supply_pair: a garbled or missing count must fail")
+            failed.append("supply_pair: a garbled, missing or repeated figure must fail")
 
 
 def fuses(log):
@@ -119,6 +120,13 @@ def check_probes(failed):
                 failed.append("probes: a missing cells file must fail and leave no script")
 
 
+def decisions(log):
+    found = re.findall(r"^wrong_decisions = (\S+)$", log, re.M)
+    if len(found) > 1:
+        return "printed %d times" % len(found)
+    return float(found[0]) if found else None
+
+
 def main():
     failed = []
 
@@ -133,6 +141,15 @@ def main():
     log = run("read_no_busy.sp")
     if errors(log) is not None or "Error" not in log:
         failed.append("read_no_busy: a read with no busy edge must not print an error count")
+    if decisions(log) is not None:
+        failed.append("read_no_busy: a read with no busy edge must not print wrong decisions")
+
+    if decisions(run("read_known.sp")) != 0:
+        failed.append("read_known: hold 200 mV below vth with b low must give no wrong decision")
+    if decisions(run("read_decisions.sp")) != 2:
+        failed.append("read_decisions: expected two wrong decisions, one of each sign")
+    if decisions(run("read_decisions_no_b.sp")) is not None:
+        failed.append("read_decisions_no_b: a read with no b must not print wrong decisions")
 
     log = run("worst_order.sp")
     values = {m.group(1): float(m.group(2)) for m in re.finditer(r"^(\w+) = (\S+)$", log, re.M)}

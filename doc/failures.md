@@ -109,3 +109,6 @@ The first verify switches were pfet_01v8 pass devices, with the gate at vss in a
 
 ## Device saves lost after sourcing a script
 The packet bench's headroom and charge figures gave no value once the dump regulator's loop-gain lines moved into a sourced script. ngspice clears its save list when a script is sourced, so the transient saved every node and none of the device parameters, and ran slower too. The script is now sourced after the transient, on the ac plot.
+
+## A larger time-step tolerance in the read benches
+To bring CI within its CPU budget the read benches were run at ngspice's own trtol of 7 (xtrtol) with a 2 ns maximum step, which halved a powerup run. The new wrong_decisions check in benches/read.ngs found decisions against more than 100 mV of input: 8 in the supply bench's wave-on run at tt, 11 in the margin bench at tt and -40 C, and 1 to 209 in 20 of the 48 powerup mismatch runs, three of which read a wrong bit. Fast sample 1, with 28 at xtrtol 7, had none at trtol 1. The cause is a time step that crosses the comparator's regeneration, after which the latch settles in either state. The read benches stay at trtol 1 and 1 ns, and the check stays as a row of every read bench (doc/simulation.md).

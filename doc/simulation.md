@@ -39,3 +39,37 @@ ngspice's rusage on the powerup run (tt, `signoff sim`, extracted core) gave 23 
 | bypass=1 and klu | 102 | 61 | 10, 17 (an unjudged count moved by one) |
 
 The iterations and timepoints are the same with bypass. hold's lowest level moved by 1.5 mV. The column bench at slow took 368 s with bypass and 491 s without, and gave a headroom of 156.2 and 157.3 mV, with the same bits and counts within one. KLU was not taken. The replica fault is caught by the bias bench's DC fuse voltage instead of a vfuse read at every corner.
+
+## Time-step tolerance
+
+With an XSPICE device in the deck, ngspice sets trtol to 1 for the whole circuit (its default is 7), which is why a trtol option did nothing above; the control variable xtrtol overrides it. Runs of the powerup deck at typical in scratch copies, six at a time on the machine, counts of fuses 0 to 3 (0.1, 1.4, 10 and 0.7 R_ref):
+
+| Setting | CPU (s) | Timepoints | Counts |
+|---|---|---|---|
+| trtol 1, max step 1 ns, as in the CI run at 0a6c5a3 | 107 | 29 017 | 32, 10, 1, 18 |
+| reltol 1e-4 | 326 | 86 187 | 32, 10, 1, 18 |
+| max step 2 ns | 103 | 24 388 | 32, 10, 1, 17 |
+| reltol 5e-3 | 99 | 25 432 | 32, 9, 1, 18 |
+| reltol 5e-3, klu, max step 2 ns | 77 | 20 591 | 32, 8, 1, 17 |
+| xtrtol 7 | 60 | 15 627 | 32, 10, 2, 17 |
+| xtrtol 5 | 58 | 15 896 | 32, 10, 1, 18 |
+| xtrtol 3 | 86 | 20 506 | 22, 12, 1, 15 |
+| xtrtol 3, no bypass | 133 | 19 998 | 0, 0, 0, 0 |
+
+At xtrtol 3 one step of 0.37 ns crossed the whole rise of the comparator's clock, and the latch came out of that step in the wrong state, with hold 0.77 V above vth; without bypass no bit was steered in the whole run. The same deck with one command added after the transient (rusage) counted 18 at 0.7 R_ref where the deck without it counted 17, so a count can move by one between equivalent decks. At typical the judged counts of 10 and 17 lie 3 below and 4 above the power-up threshold of 13.
+
+Three runs side by side later the same day gave 65 s for xtrtol 7, 47 s for xtrtol 7 with a 2 ns maximum step and 50 s with 4 ns, all counting 32, 9 or 10, 2 and 17. The machine's speed moved by a quarter within the hour (the plain deck took 100 to 131 s alone), and the clean-clone CI run at 0a6c5a3 took 305 CPU-minutes against 249 at 7254712 for nearly the same work.
+
+A step across the latch's regeneration shows as a decision against the input, so read.ngs now judges the clocked cycles of every read: hold - vth 1 ns after the rising clock edge against b 35 ns after it, counting the cycles where the input exceeds 100 mV (about ten times the 10 mV sigma of the comparator and vth offset in the model) and b disagrees. Each read bench prints this as wrong_decisions, and a row of signoff/cinfuse.toml holds it at 0 at the bench's corners. With xtrtol 7 and a 2 ns step (`signoff sim` runs at tt unless named):
+
+| Run | wrong_decisions at xtrtol 7 | at trtol 1, 1 ns |
+|---|---|---|
+| powerup, tt, nominal | 0 | 0 |
+| column, margin, current, vfuse, verify, confirm, agreement, tt | 0 | |
+| supply, wave on, tt | 8 (inputs of 101 to 123 mV) | 0 |
+| margin, tt at -40 C | 11 | |
+| margin, tt at 125 C | 2 | |
+| margin, fast at -40 C | not run; 0 at xtrtol 2 | 0 |
+| powerup, the 48 mismatch runs | 1 to 209 in 20 runs, and a wrong bit in three fast samples; 28 in fast sample 1 | 0 in fast sample 1 |
+
+So the read benches stay at trtol 1 and a 1 ns maximum step, and the check stays as a guard of the decisions, of the circuit and of the time steps alike. xtrtol 2 saved only 6% on the margin run. The packet bench, which has no XSPICE device, now takes 0.5 ns steps at most instead of 0.1 ns: at tt it ran in 132 s instead of 205 s, the charge error moved from 0.0247 to 0.0271% and the timing shift from 0.011 to 0.002%, and the other packet figures were unchanged.
