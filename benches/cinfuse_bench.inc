@@ -8,8 +8,9 @@
 * fewer iterations, and a count step is 0.14 V on hold. vntol 10 uV and
 * abstol 10 pA leave the counts alone and save 4% more. bypass skips the
 * model of a device whose terminals have not moved, which cuts the load time
-* of a read by a third; half the devices are idle kit cells.
-.options reltol=3e-3 vntol=1e-5 abstol=1e-11 bypass=1
+* of a read by a third; half the devices are idle kit cells. KLU with a 2 ns
+* step limit in benches/read.ngs takes a quarter off a powerup run.
+.options reltol=3e-3 vntol=1e-5 abstol=1e-11 bypass=1 klu
 
 * SUPPLY
 vsup vdd 0 pwl(0 0 {tramp} {vdd})
