@@ -9,8 +9,8 @@
 * abstol 10 pA leave the counts alone and save 4% more. bypass skips the
 * model of a device whose terminals have not moved, which cuts the load time
 * of a read by a third; half the devices are idle kit cells. KLU with a 2 ns
-* step limit in benches/read.ngs takes a quarter off a powerup run.
-.options reltol=3e-3 vntol=1e-5 abstol=1e-11 bypass=1 klu
+* step limit gave wrong decisions in two powerup runs (doc/simulation.md).
+.options reltol=3e-3 vntol=1e-5 abstol=1e-11 bypass=1
 
 * SUPPLY
 vsup vdd 0 pwl(0 0 {tramp} {vdd})
