@@ -107,3 +107,43 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - low
      - bias.sp loads ipk and icn with the packet block (dumping) through ammeters and holds hold from a source set to vth through 1 kOhm. packet.sp feeds its eight packets from four pmirror blocks, each fed by a follower pair over two reference legs with vg from the replica bias, holds hold through 100 Ohm, and takes each charge against the packet's own measured input current.
      - dc_ratio (bias) and the packet rows (packet_charge, packet_timing, packet_node_x, packet_headroom, dump_peaking, dump_stability) at every corner in CI, and at the five crossings (doc/crossings.md).
+   * - DR-15 mirror masters' cascodes at fast
+     - In the wide-swing master, V_SD of the unit and its cascode together equal V_SG of the pfet_01v8_lvt unit. At fast that is 0.403 V against V_DSAT of 0.208 and 0.115 V, so the cascode sits 27 mV short, while the row headroom_slow called slow the tightest corner and the pmirror schematic put the master drain at 0.25 V.
+     - medium
+     - headroom_slow's reason now says that the plan sets the 100 mV at slow, and the pmirror note gives the master drain near 0.31 V. The column bench's headroom at fast is held by a row of its own, headroom_fast. Not mended: fewer bias units put both devices in saturation at fast but missed mirror_ratio at slow (0.37%), and nine sizings in doc/failures.md move the margin from one device to the other. Both masters degrade alike, so mirror_ratio and dc_ratio stay met at fast.
+     - headroom_fast in CI: -33.3 mV at fast (extracted core), listed in signoff/pending with this analysis, as is headroom-crossings. headroom_slow: 156.2 mV.
+   * - DR-16 layout claims and a core bench
+     - The StrongARM's latch nfets were placed D M3 M4 D and its pfet row had no dummies, though the README called them common centroid. Wire estimates on ck, b, bb and vg stood in the block schematics and again in the netlist above them. benches/core_packet.sp fed ipk and icn from ideal sources.
+     - low
+     - The latch nfet and pfet pairs are drawn in 2 x 2 common centroid with a dummy at each end of both rows (layout/strongarm.tcl; two attempts in doc/failures.md). Each wire estimate stands once: between blocks in the block schematics, inside the core in spice/sense_core.spice. The core packet bench feeds its packet from a pmirror block over a follower pair and two reference legs, and saves only nodes that exist.
+     - lvs of the four drawn blocks and decision_1mv (0.91, 1.54 and 0.79 ns at tt, slow and fast) and packet_charge_alone in signoff/core.toml, SIGNOFF PASS in CI.
+   * - DR-17 supply rejection against the fuse spread
+     - supply_rejection compared fuses 1 and 2 with fuse 0 of the same read, so with both waves off the deck gave a shift of 1 at tt and 2 at slow. The clock-locked wave ran three cycles into the next fuse and overlapped the free-running one.
+     - medium
+     - benches/supply_pair.py runs benches/supply.sp twice with the same fuses and start, wave off and on, and takes each waved fuse's count against the same fuse of the wave-off run. Each wave starts and ends inside its own fuse (fuse 0 clock-locked, fuse 1 free-running), so they never overlap.
+     - supply_rejection at tt and slow: shift 0 at tt and 0 at slow in CI. tests/test_scripts.py runs the pair script on known-answer and garbled logs.
+   * - DR-18 model supply term and margin away from tt
+     - The model fitted a supply slope that no read used, no row held margin.errors at slow and fast, the model's block decks rebuilt the sense core by hand, and the packet was printed against I_fuse at k = 1.
+     - medium
+     - The model runs the supply bench's two waves through its supply term and prints model.supply_shift at every corner (row model_supply_shift). margin_errors_all holds margin.errors at every corner. The block decks instantiate sense_core and hold_caps, and the packet is printed against I_ref.
+     - model_supply_shift (0, 0 and 0 at tt, slow and fast) and margin_errors_all (0 at every corner) in CI; the model's packet is 2.508, 2.501 and 2.460 I_ref.
+   * - DR-19 a second reference leg in the bench fuses
+     - benches/bench_files.py built the bench fuses' reference chain from every resistor unit in ref_leg, so R_ver beside R_ref would have made it 3 R_ref with no error, and every 0.7 fuse would have read as 2.1.
+     - high
+     - The chain is traced from the select that rsel drives down to vss, through single resistor units only; a unit hung on the chain, unequal units or a ref_leg without its R_ref select fail.
+     - tests/test_scripts.py reads tests/cases/ref_leg_units.spice (R_ref, R_ver, park copy and dummies), which must give the R_ref chain alone, and the same netlist without an R_ref select, with a branch on the chain and with unequal units, which must fail. column_read, powerup_decision and the margin rows stay met in CI.
+   * - DR-20 idle current while the clock runs
+     - With only the comparator's clock gated, clkbuf and the retime flop still switched about 3.3 uA at 25 MHz, and the controller's flops, which draw nothing in d_cosim, would add tens of uA in silicon.
+     - high
+     - One kit clock gate (dlclkp_1) at the clk pin ahead of clkbuf, enabled by start, busy, any bit of the start synchroniser, or reset (the controller needs its clock in reset, doc/failures.md). The vth divider is cut at its vdd end and vg is held at ground while en is low. The flow reports the routed controller's power during a read.
+     - idle_current at tt (0.81 uA, at most 1) and idle_current_corners at slow and fast (0.72 and 2.57 uA, at most 5) in the current bench; flow_read_power (170 uW at the flow's slow corner, at most 250). The locked settle rows stay met.
+   * - DR-21 CPU time of CI with the new benches
+     - A verify bench of about 780 cycles a corner and a confirm bench of 1,711 cycles at every corner would have added about 37 CPU-minutes to about 173.
+     - medium
+     - The verify bench reads two fuses in a verify read and two in a normal read, about 800 cycles a corner, and the confirm bench runs at tt only with two re-reads. The read benches set bypass and KLU with a 2 ns step limit, a quarter off a powerup run, and the packet bench takes 0.5 ns steps at most. A larger time-step tolerance halved a powerup run but gave wrong decisions, caught by the new wrong_decisions rows, and was not taken (doc/failures.md, doc/simulation.md).
+     - Not met: the final CI run took 238.8 CPU-minutes and 35.9 minutes of wall time on 8 cores (218.9 and 32.1 for the same benches at 9df9ad2), against 200 (README, Running), listed in signoff/pending as ci-cpu. The rows powerup_decisions to agreement_decisions hold the new check at 0 in every run in CI; tests/test_scripts.py runs it on a stand-in with one wrong decision of each sign, a 60 mV input and a cycle before busy, and on one without b, which must fail.
+   * - DR-22 verify read at half I_ref
+     - vth = 1.064 V_F + 0.409 vdd, so at half I_ref vth at slow would fall to about 0.82 V and hold_min to about 0.77 V, and the packet's output units would keep about 20 mV of headroom at fast.
+     - medium
+     - Half of each mirror master is switched out by its gate with verify (switches of pfet_01v8_lvt 1/0.35, so the halves conduct at slow), so hold, ipk, icn and vth see a normal read's currents.
+     - verify bench at every corner: verify_decision 0, verify_hold_low and verify_hold_high (0.882 V lowest at slow, 1.187 V highest at fast), verify_packet_headroom (133 mV at fast, the lowest); bias bench: verify_dc_ratio (2.88, 2.41 and 2.65%) and verify_dump_stability (76.6, 79.1 and 74.0 degrees); verify_mirror_ratio in signoff/core.toml (0.195, 0.231 and 0.170%).

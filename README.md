@@ -44,9 +44,9 @@ Area and wiring capacitance of the drawn blocks come from the extraction of sign
 | Block | Area | Wiring capacitance |
 |---|---|---|
 | follower_pair | 182 um2 | 47 fF |
-| pmirror | 5874 um2 | 1010 fF |
+| pmirror | 6170 um2 | 1045 fF |
 | packet | 1158 um2 | 97 fF |
-| strongarm | 159 um2 | 39 fF |
+| strongarm | 192 um2 | 48 fF |
 
 ![packet layout](doc/layout_packet.png)
 
@@ -86,55 +86,83 @@ Power-down. Between reads (en low) the clock gate stops every clock of the IP, v
 
 ## Results
 
-Every figure below comes from the CI run of 2026-12-24 at commit d137707 (`.ci/run` on a clean clone with an empty HOME, 8 cores). The sense core (follower_pair, pmirror, packet, strongarm) is simulated from its extracted layout with capacitance only, and every other block from its schematic, with estimated wire loads on the nets between blocks. The model rows come from the behavioural model, fitted at each corner to its own block runs on the same netlists. tt is 1.8 V and 27 C, slow is ss, 1.62 V, -40 C with res and cap high, fast is ff, 1.98 V, 125 C with res and cap low. `signoff run signoff/cinfuse.toml` ends in SIGNOFF PASS, with every row met and its three planted faults caught.
+Every figure below comes from the CI run of 2026-12-24 at commit 15f14f5 (`.ci/run` on a clean clone with an empty HOME, 8 cores). The sense core (follower_pair, pmirror, packet, strongarm) is simulated from its extracted layout with capacitance only, and every other block from its schematic, with estimated wire loads on the nets between blocks. The model rows come from the behavioural model, fitted at each corner to its own block runs on the same netlists. tt is 1.8 V and 27 C, slow is ss, 1.62 V, -40 C with res and cap high, fast is ff, 1.98 V, 125 C with res and cap low. `signoff run signoff/cinfuse.toml` ends in SIGNOFF OPEN: every row of the specification is met and its three planted faults are caught, and of the project's rows only headroom_fast misses, which is listed in signoff/pending.
+
+Rows of the specification:
 
 | Row | Bench | Limit | tt | slow | fast |
 |---|---|---|---|---|---|
 | column_read_tt, column_read (wrong bits of 16) | column | 0 | 0 | 0 | 0 |
-| powerup_decision (wrong decisions, 16 mismatch samples) | powerup | 0 | 0 | 0 | 0 |
-| margin_decision_tt (wrong decisions) | margin | 0 | 0 | | |
+| powerup_decision (wrong decisions, 16 mismatch samples, worst) | powerup | 0 | 0 | 0 | 0 |
+| margin_decision_tt, margin_errors_all (wrong decisions) | margin | 0 | 0 | 0 | 0 |
 | margin_decision_model (wrong decisions of 200 model parts) | model | 0 | 0 | 0 | 0 |
-| ratio_accuracy (%, model, 0.8 to 1.25) | model | 6 | 3.13 | 2.64 | 3.96 |
-| model_agreement (counts, model against transistors) | agreement | 4 | 0 | | |
-| supply_rejection (count shift) | supply | 3 | 0 | 2 | |
-| fuse_voltage (V) | vfuse | 0.5 | 0.362 | 0.374 | 0.383 |
-| read_current (uA) | current | 250 | 127.4 | | |
-| dump_stability (degrees of phase margin) | packet | at least 60 | 76.7 | 79.2 | 73.8 |
-| logic_bench (failed checks, Icarus) | logic | 0 | 0 | | |
-| logic_reset (unknown output bits, Icarus) | logic | 0 | 0 | | |
-| flow_setup_slack (ns, worst of the flow's slow and fast) | flow | at least 0 | 25.89 | | |
-| flow_hold_slack (ns, worst of the flow's slow and fast) | flow | at least 0 | 0.166 | | |
-| flow_violations (routing DRC and antenna) | flow | 0 | 0 | | |
-| margin_stretch (stretch, wrong decisions at 0.95 and 1.05) | stretch | 0 | 0 | 0 | 0 |
-| headroom_slow (mV) | column | at least 100 | | 157.7 | |
-| hold_low (V) | margin | at least 0.75 | 0.898 | 0.872 | 0.949 |
-| hold_high (V) | margin | 1.25 | 1.120 | 1.047 | 1.175 |
-| packet_charge (%) | packet | 0.2 | 0.024 | 0.008 | 0.055 |
-| packet_timing (%) | packet | 0.1 | 0.0001 | 0.0009 | 0.0002 |
-| packet_node_x (mV) | packet | 50 | 0.80 | 0.07 | 11.8 |
-| packet_headroom (mV) | packet | at least 100 | 181 | 166 | 130 |
+| ratio_accuracy (%, model, 0.8 to 1.25) | model | 6 | 3.17 | 2.64 | 3.47 |
+| model_agreement (counts, model against transistors) | agreement | 4 | 1 | |  |
+| supply_rejection (count shift, each waved fuse against the same fuse wave off) | supply | 3 | 0 | 0 |  |
+| fuse_voltage (V) | vfuse | 0.5 | 0.365 | 0.377 | 0.384 |
+| read_current (uA, vdd pin and the 5 uA bias input) | current | 250 | 127.1 | |  |
+| dump_stability (degrees of phase margin) | packet | at least 60 | 76.7 | 79.2 | 73.9 |
+| logic_bench (failed checks, Icarus) | logic | 0 | 0 | |  |
+| logic_reset (unknown output bits, Icarus) | logic | 0 | 0 | |  |
+| flow_setup_slack (ns, worst of the flow's slow and fast) | flow | at least 0 | 22.06 | |  |
+| flow_hold_slack (ns, worst of the flow's slow and fast) | flow | at least 0 | 0.191 | |  |
+| flow_violations (routing DRC and antenna) | flow | 0 | 0 | |  |
+| margin_stretch (wrong decisions at 0.95 and 1.05) | stretch | 0 | 0 | 0 | 0 |
+
+Rows of the project, from the design review and the three modes:
+
+| Row | Bench | Limit | tt | slow | fast |
+|---|---|---|---|---|---|
+| headroom_slow (slow), headroom_fast (fast) (mV) | column | at least 100 | 148.9 | 156.2 | -33.3 (open) |
+| hold_low (V) | margin | at least 0.75 | 0.907 | 0.870 | 0.943 |
+| hold_high (V) | margin | 1.25 | 1.103 | 1.046 | 1.164 |
+| hold_low_fast_cold (V, fast at -40 C) | margin | at least 0.75 |  | | 0.921 |
+| hold_high_slow_hot (V, slow at 125 C) | margin | 1.25 |  | 1.074 |  |
+| packet_charge (%) | packet | 0.2 | 0.027 | 0.005 | 0.058 |
+| packet_timing (%) | packet | 0.1 | 0.0023 | 0.0065 | 0.0565 |
+| packet_node_x (mV) | packet | 50 | 0.80 | 0.07 | 11.85 |
+| packet_headroom (mV) | packet | at least 100 | 181 | 166 | 125 |
 | dump_peaking (dB) | packet | 1 | 0 | 0 | 0 |
 | comparator_errors | comparator | 0 | 0 | 0 | 0 |
-| comparator_time (ns) | comparator | 15 | 0.76 | 1.24 | 0.64 |
-| retime_overlap (ns) | comparator | at least 0.1 | 0.49 | 0.52 | 0.32 |
-| dc_ratio (%) | bias | 6 | 3.12 | 2.64 | 3.91 |
-| hold_low_fast_cold (V, fast at -40 C) | margin | at least 0.75 | | | 0.926 |
-| hold_high_slow_hot (V, slow at 125 C) | margin | 1.25 | | 1.076 | |
+| comparator_time (ns, 1 mV) | comparator | 15 | 0.85 | 1.42 | 0.72 |
+| retime_overlap (ns) | comparator | at least 0.1 | 0.48 | 0.52 | 0.33 |
+| fuse_voltage_dc (V, DC at 10 R_ref) | bias | 0.5 | 0.348 | 0.360 | 0.346 |
+| dc_ratio (%) | bias | 6 | 3.11 | 2.64 | 3.44 |
+| verify_decision (wrong decisions of four) | verify | 0 | 0 | 0 | 0 |
+| verify_hold_low (V) | verify | at least 0.75 | 0.921 | 0.882 | 0.950 |
+| verify_hold_high (V) | verify | 1.25 | 1.135 | 1.070 | 1.187 |
+| verify_packet_headroom (mV) | verify | at least 100 | 185 | 209 | 133 |
+| verify_dc_ratio (%, 0.8 to 1.25 of R_ver) | bias | 6 | 2.88 | 2.41 | 2.65 |
+| verify_dump_stability (degrees, verify read) | bias | at least 60 | 76.6 | 79.1 | 74.0 |
+| verify_model (wrong decisions of 200 model parts at 0.9 and 1.1 R_ver) | model | 0 | 0 | 0 | 0 |
+| model_supply_shift (counts, model) | model | 3 | 0 | 0 | 0 |
+| confirm_errors (wrong bits) | confirm | 0 | 0 | |  |
+| marginal_flags (wrong flags) | confirm | 0 | 0 | |  |
+| confirm_rereads | confirm | 2 | 2 | |  |
+| idle_current (tt), idle_current_corners (slow, fast) (uA, vdd pin, en low) | current | 1; 5 | 0.81 | 0.72 | 2.57 |
+| flow_read_power (uW, the flow's slow corner, 1.6 V) | flow | 250 | 170 | |  |
+| powerup_decisions to agreement_decisions (decisions against more than 100 mV, worst bench) | ten read benches | 0 | 0 | 0 | 0 |
 
-The drawn blocks also have a row each in signoff/core.toml, judged on the extracted block alone after drc, lvs and pex. That run ends in SIGNOFF PASS, with every row met and the layout fault caught by lvs.
+The drawn blocks also have rows in signoff/core.toml, judged on the extracted block alone after drc, lvs and pex. That run ends in SIGNOFF PASS, with every row met and the layout fault caught by lvs.
 
 | Row | Bench | Limit | tt | slow | fast |
 |---|---|---|---|---|---|
 | follower_offset (mV, 3 sigma of 16 samples) | core_follower_pair | 3 | 1.94 | | |
-| mirror_ratio (%) | core_pmirror | 0.3 | 0.181 | 0.221 | 0.163 |
-| packet_charge_alone (%) | core_packet | 0.2 | 0.024 | 0.008 | 0.061 |
-| decision_1mv (ns) | core_strongarm | 15 | 0.80 | 1.34 | 0.70 |
+| mirror_ratio (%) | core_pmirror | 0.3 | 0.181 | 0.221 | 0.158 |
+| mirror_copy (%, each copy against its own master) | core_pmirror | 3 | 0.29 | 0.14 | 1.85 |
+| verify_mirror_ratio (%, verify read) | core_pmirror | 0.3 | 0.195 | 0.231 | 0.170 |
+| packet_charge_alone (%) | core_packet | 0.2 | 0.024 | 0.008 | 0.059 |
+| decision_1mv (ns) | core_strongarm | 15 | 0.91 | 1.54 | 0.79 |
 
-Other figures of the same run: V_F at k = 1 is 0.273, 0.294 and 0.254 V (vfuse). The margin read counts 112 and 94 at 0.9 and 1.1 at tt, 113 and 94 at slow, and 112 and 95 at fast. The idle supply current before a read is 30.1 uA at tt, 16 uA of it in the vth divider (current). The model's fitted packet is 2.504, 2.504 and 2.509 I_ref, and the ratio sigma from its mismatch samples is 1.69, 2.11 and 1.36%. The column's headroom at fast, printed only, is -28.4 mV on the mirror masters' cascodes.
+Read current. The current bench's read current, 127.1 uA at tt, is the vdd pin's and the bias input's during a single power-up read: every analog block and kit cell on transistors, including the 5 uA that the bias input sinks. The controller runs in d_cosim and draws nothing there. The flow reports 170 uW for the routed controller during a read at 25 MHz, at its own slow corner (ss, 1.60 V, -40 C) and default switching activity, about 106 uA; the two add to about 233 uA, an estimate, since the corners differ. Between reads (en low) the vdd pin draws 0.81 uA at tt, and the bias input its 5 uA.
+
+Other figures of the same run: V_F at k = 1 is 0.273, 0.294 and 0.254 V (bias). The margin read counts 112 and 95 at 0.9 and 1.1 at tt, 112 and 94 at slow, and 112 and 93 at fast; the verify read counts 113 and 94 at 1.8 and 2.2 R_ref at tt. The model's fitted packet is 2.508, 2.501 and 2.460 I_ref, and the ratio sigma from its mismatch samples is 1.34, 1.61 and 1.44%.
 
 Open items, all listed in signoff/pending with their reasons:
-- At the range crossings outside CI the column's mirror headroom misses 100 mV at the two fast and hot crossings, and mirror_ratio at ss with res and cap low, 0.319% (doc/crossings.md).
-- The model's ratio sigma from mismatch is above the plan's 1.6% at tt and slow. Its worst part of 200 still counts 3 or more from the threshold.
+- headroom_fast: the mirror masters' cascodes sit out of saturation at fast (-33.3 mV), and at the two fast, hot range crossings; both masters degrade alike, so the ratio rows stay met (doc/design_review.rst, DR-15).
+- mirror_ratio at ss with res and cap low, 0.319%, a range crossing outside CI (doc/crossings.md).
+- The model's ratio sigma from mismatch, 1.61% at slow against the plan's 1.6%.
+- CI's CPU time is above its budget of 200 CPU-minutes (Running).
 
 ## Running
 
@@ -152,15 +180,15 @@ make test     # builds everything, runs the project's tests, then signoff run on
 - `make linearity` runs margin reads at fast from k = 0.5 to 2 beside the model's curves (doc/linearity.md), and `make linearity-plot` redraws doc/count_k.png.
 - `make plots` redraws doc/loop_tt.png.
 
-The last CI run, at commit d137707, took 29.8 minutes of wall time (1790 s inside `.ci/run`) and 173.3 CPU-minutes of user time (1.9 of system time) on 8 cores, against a budget of 200 CPU-minutes, so a 2-core machine needs about 90 minutes. Its packet bench, now with four follower pairs and eight reference legs feeding its mirrors, took 880 s of the three corners. The run before it, at 2524ca5 with the packet masters on ideal sinks, took 27.7 minutes and 164.9 CPU-minutes, and one at 2904c6f 30.1 minutes and 181.0 CPU-minutes, so the figure moves by about a tenth from run to run. Nothing else simulated on the machine during these runs.
+The last CI run, at commit 15f14f5, took 35.9 minutes of wall time (2154 s inside `.ci/run`) and 238.8 CPU-minutes of user time (1.9 of system time) on 8 cores, against a budget of 200 CPU-minutes, so a 2-core machine would need about 120 minutes. This misses the budget and is listed in signoff/pending as ci-cpu. The run at 9df9ad2, with the same benches and the same figures, took 32.1 minutes and 218.9 CPU-minutes two hours earlier, and runs at 7254712 and 0a6c5a3 with nearly the same work took 249 and 305 CPU-minutes: the machine's speed moves by a quarter within the day (doc/simulation.md). The powerup bench's 48 mismatch runs take about two fifths of it. A larger time-step tolerance halved them, and KLU with a 2 ns step limit took a quarter off, but both let the comparator decide against its input in some runs and were not taken (doc/failures.md, doc/simulation.md). Nothing else simulated on the machine during the run.
 
 ## Tests
 
-- tests/test_scripts.py runs known-answer decks in tests/cases through the read script that every read bench sources, the worst-of script, the generator of the bench timing and reference files, and the device finder of the headroom probes, with garbled inputs that must fail.
-- tests/test_flow_figures.py runs the flow's figure script on report excerpts with known answers, both corner orders, a negative slack, and missing or garbled lines that must fail.
+- tests/test_scripts.py runs known-answer decks in tests/cases through the read script that every read bench sources, the worst-of script, the generator of the bench timing and reference files, the supply pair's shift, and the device finder of the headroom probes, with garbled inputs that must fail. The reference netlist case holds R_ref, R_ver, the park copy and dummy units and must give the R_ref chain alone; without its R_ref select, with a unit hung on the chain or with unequal units it must fail.
+- tests/test_flow_figures.py runs the flow's figure script on report excerpts with known answers, both corner orders, a negative slack, and missing or garbled lines that must fail, including the power report.
 - tests/test_model.py checks the model against an ideal loop, a doubled packet and a swapped offset sign, and feeds its block-result readers missing and garbled results that must fail.
-- tests/logic/ctrl_reset_tb.sv is the controller's reset test, and tests/logic/ctrl_tb.sv its self-checking bench around a behavioural loop (tests/logic/loop_model.sv). Both run in Icarus.
-- tests/faults/ holds the planted faults that signoff applies to a copy: a replica resistor drawn twice as long (fails fuse_voltage), a power-up threshold of 12 (fails logic_bench), a packet of 4 output units in the layout (fails margin_decision_model) and a mirror finger swapped across gate nets (fails lvs in signoff/core.toml).
+- tests/logic/ctrl_reset_tb.sv is the controller's reset test, and tests/logic/ctrl_tb.sv its self-checking bench around a behavioural loop (tests/logic/loop_model.sv): counts of 10, 11, 15 and 16 at power-up and 97, 98, 106 and 107 at margin with confirm on and off, a re-read that reverses the bit, start and rst_n during a re-read, verify and confirm changed during a read, and the clock-gate enable. Both run in Icarus.
+- tests/faults/ holds the planted faults that signoff applies to a copy: a replica resistor drawn twice as long (fails fuse_voltage_dc, the bias bench's DC fuse voltage), a power-up threshold of 12 (fails logic_bench), a packet of 4 output units in the layout (fails margin_decision_model) and a mirror finger swapped across gate nets (fails lvs in signoff/core.toml).
 
 ## Documents
 

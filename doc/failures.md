@@ -112,3 +112,6 @@ The packet bench's headroom and charge figures gave no value once the dump regul
 
 ## A larger time-step tolerance in the read benches
 To bring CI within its CPU budget the read benches were run at ngspice's own trtol of 7 (xtrtol) with a 2 ns maximum step, which halved a powerup run. The new wrong_decisions check in benches/read.ngs found decisions against more than 100 mV of input: 8 in the supply bench's wave-on run at tt, 11 in the margin bench at tt and -40 C, and 1 to 209 in 20 of the 48 powerup mismatch runs, three of which read a wrong bit. Fast sample 1, with 28 at xtrtol 7, had none at trtol 1. The cause is a time step that crosses the comparator's regeneration, after which the latch settles in either state. The read benches stay at trtol 1 and 1 ns, and the check stays as a row of every read bench (doc/simulation.md).
+
+## KLU and a 2 ns step in the read benches
+KLU and a 2 ns step limit took a quarter off a powerup run at tt with the same counts and no wrong decision, so the read benches took both. In the clean-clone CI run that followed, fast samples 14 and 16 of the powerup bench decided against more than 100 mV of input 4 times and once; at the 1 ns step with Sparse the same samples had none. The benches are back at 1 ns with Sparse. The row powerup_decisions let that run pass: with samples and no corners signoff judges the samples at typical alone. It now names tt, slow and fast.

@@ -38,7 +38,7 @@ ngspice's rusage on the powerup run (tt, `signoff sim`, extracted core) gave 23 
 | klu | 145 | 105 | 10, 17 |
 | bypass=1 and klu | 102 | 61 | 10, 17 (an unjudged count moved by one) |
 
-The iterations and timepoints are the same with bypass. hold's lowest level moved by 1.5 mV. The column bench at slow took 368 s with bypass and 491 s without, and gave a headroom of 156.2 and 157.3 mV, with the same bits and counts within one. KLU was not taken. The replica fault is caught by the bias bench's DC fuse voltage instead of a vfuse read at every corner.
+The iterations and timepoints are the same with bypass. hold's lowest level moved by 1.5 mV. The column bench at slow took 368 s with bypass and 491 s without, and gave a headroom of 156.2 and 157.3 mV, with the same bits and counts within one. KLU was not taken then; see the end of this note. The replica fault is caught by the bias bench's DC fuse voltage instead of a vfuse read at every corner.
 
 ## Time-step tolerance
 
@@ -60,7 +60,7 @@ At xtrtol 3 one step of 0.37 ns crossed the whole rise of the comparator's clock
 
 Three runs side by side later the same day gave 65 s for xtrtol 7, 47 s for xtrtol 7 with a 2 ns maximum step and 50 s with 4 ns, all counting 32, 9 or 10, 2 and 17. The machine's speed moved by a quarter within the hour (the plain deck took 100 to 131 s alone), and the clean-clone CI run at 0a6c5a3 took 305 CPU-minutes against 249 at 7254712 for nearly the same work.
 
-A step across the latch's regeneration shows as a decision against the input, so read.ngs now judges the clocked cycles of every read: hold - vth 1 ns after the rising clock edge against b 35 ns after it, counting the cycles where the input exceeds 100 mV (about ten times the 10 mV sigma of the comparator and vth offset in the model) and b disagrees. Each read bench prints this as wrong_decisions, and a row of signoff/cinfuse.toml holds it at 0 at the bench's corners. With xtrtol 7 and a 2 ns step (`signoff sim` runs at tt unless named):
+A step across the latch's regeneration shows as a decision against the input, so read.ngs now judges the clocked cycles of every read: hold - vth 1 ns after the rising clock edge against b 35 ns after it, counting the cycles where the input exceeds 100 mV (over fifteen times the 5 to 6 mV sigma of the comparator and vth offset that the model fits) and b disagrees. Each read bench prints this as wrong_decisions, and a row of signoff/cinfuse.toml holds it at 0 at the bench's corners. With xtrtol 7 and a 2 ns step (`signoff sim` runs at tt unless named):
 
 | Run | wrong_decisions at xtrtol 7 | at trtol 1, 1 ns |
 |---|---|---|
@@ -72,4 +72,10 @@ A step across the latch's regeneration shows as a decision against the input, so
 | margin, fast at -40 C | not run; 0 at xtrtol 2 | 0 |
 | powerup, the 48 mismatch runs | 1 to 209 in 20 runs, and a wrong bit in three fast samples; 28 in fast sample 1 | 0 in fast sample 1 |
 
-So the read benches stay at trtol 1 and a 1 ns maximum step, and the check stays as a guard of the decisions, of the circuit and of the time steps alike. xtrtol 2 saved only 6% on the margin run. The packet bench, which has no XSPICE device, now takes 0.5 ns steps at most instead of 0.1 ns: at tt it ran in 132 s instead of 205 s, the charge error moved from 0.0247 to 0.0271% and the timing shift from 0.011 to 0.002%, and the other packet figures were unchanged.
+So the read benches stay at trtol 1, and the check stays as a guard of the decisions, of the circuit and of the time steps alike. xtrtol 2 saved only 6% on the margin run. The packet bench, which has no XSPICE device, now takes 0.5 ns steps at most instead of 0.1 ns: at tt it ran in 132 s instead of 205 s, the charge error moved from 0.0247 to 0.0271% and the timing shift from 0.011 to 0.002%, and the other packet figures were unchanged.
+
+## KLU and a 2 ns step
+
+The clean-clone CI run at 9df9ad2 took 219 CPU-minutes, against the budget of 200, with the powerup bench's 48 runs at 104 s each. Two copies each of its tt sample 5, run side by side at trtol 1: 126 and 130 s as in that run, 97 and 98 s with KLU and a 2 ns maximum step, with counts of 32, 10, 2 and 18 against 32, 10, 2 and 17 and no wrong decision in either. The earlier separate trials of KLU and of the 2 ns step, six runs at a time, had shown 2 and 4%.
+
+The clean-clone CI run with both (c77c937) then gave wrong decisions in two of the 48 powerup runs, 4 in fast sample 14, whose 0.1 R_ref fuse counted 29 of 32, and 1 in fast sample 16; every other read bench had none. The run at 9df9ad2 had none in any run. The read benches went back to Sparse and a 1 ns step. That run's spec check still passed, because powerup_decisions had samples but no corners, and signoff then judges the samples at typical alone; the row now names all three corners.
