@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it. They worked concrete cases through the plan with the kit's model values and reported only faults they could show. A second reading of the plan and the specification added R-7 and R-8. Each finding below has its fix and the test or run that covers it. Figures in the table come from runs of the benches named, with `signoff sim` while designing and `signoff run` in CI. Rows up to DR-9 were run on the schematic; from DR-10 on, and in repair b, the sense core is simulated from its extracted layout, and each row says which.
+The plan was reviewed before design work by reviewers who had no part in it. They worked concrete cases through the plan with the kit's model values and reported only faults they could show. A second reading of the plan and the specification added R-7 and R-8, and a third reading of the built design, with stress cases of its own, added DR-15 to DR-22. Each finding below has its fix and the test or run that covers it. Figures in the table come from runs of the benches named, with `signoff sim` while designing and `signoff run` in CI. Rows up to DR-9 were run on the schematic; from DR-10 on, and in repair b, the sense core is simulated from its extracted layout, and each row says which.
 
 .. list-table::
    :header-rows: 1
