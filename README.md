@@ -184,7 +184,7 @@ The last CI run, at commit 15f14f5, took 35.9 minutes of wall time (2154 s insid
 
 ## Tests
 
-- tests/test_scripts.py runs known-answer decks in tests/cases through the read script that every read bench sources, the worst-of script, the generator of the bench timing and reference files, the supply pair's shift, and the device finder of the headroom probes, with garbled inputs that must fail. The reference netlist case holds R_ref, R_ver, the park copy and dummy units and must give the R_ref chain alone; without its R_ref select, with a unit hung on the chain or with unequal units it must fail.
+- tests/test_scripts.py runs known-answer decks in tests/cases through the read script that every read bench sources, the worst-of script, the generator of the bench timing and reference files, the supply pair's shift, the count of decisions against more than 100 mV (one wrong decision of each sign, a 60 mV input and a cycle before busy, in a stand-in), and the device finder of the headroom probes, with garbled inputs that must fail. The reference netlist case holds R_ref, R_ver, the park copy and dummy units and must give the R_ref chain alone; without its R_ref select, with a unit hung on the chain or with unequal units it must fail.
 - tests/test_flow_figures.py runs the flow's figure script on report excerpts with known answers, both corner orders, a negative slack, and missing or garbled lines that must fail, including the power report.
 - tests/test_model.py checks the model against an ideal loop, a doubled packet and a swapped offset sign, and feeds its block-result readers missing and garbled results that must fail.
 - tests/logic/ctrl_reset_tb.sv is the controller's reset test, and tests/logic/ctrl_tb.sv its self-checking bench around a behavioural loop (tests/logic/loop_model.sv): counts of 10, 11, 15 and 16 at power-up and 97, 98, 106 and 107 at margin with confirm on and off, a re-read that reverses the bit, start and rst_n during a re-read, verify and confirm changed during a read, and the clock-gate enable. Both run in Icarus.
