@@ -42,7 +42,7 @@ The iterations and timepoints are the same with bypass. hold's lowest level move
 
 ## Time-step tolerance
 
-With an XSPICE device in the deck, ngspice sets trtol to 1 for the whole circuit (its default is 7), which is why a trtol option did nothing above; the control variable xtrtol overrides it. Runs of the powerup deck at typical in scratch copies, six at a time on the machine, counts of fuses 0 to 3 (0.1, 1.4, 10 and 0.7 R_ref):
+With an XSPICE device in the deck, ngspice sets trtol to 1 for the whole circuit (its default is 7), which is why a trtol option did nothing above; the control variable xtrtol overrides it. Runs of the powerup deck at typical in scratch copies (extracted sense core, the rest schematic), six at a time on the machine, counts of fuses 0 to 3 (0.1, 1.4, 10 and 0.7 R_ref):
 
 | Setting | CPU (s) | Timepoints | Counts |
 |---|---|---|---|
