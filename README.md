@@ -62,7 +62,7 @@ The plot shows the loop at tt while a 0.7 R_ref fuse and then a 1.4 R_ref fuse a
 | ibias | input | 5 uA bias current, sunk by the IP |
 | clk | input | 25 MHz read clock |
 | rst_n | input | asynchronous reset, low at power-up and on brown-out |
-| start | input | starts a read on its rising edge |
+| start | input | starts a read on its rising edge. start is sampled on rising edges of clk, so a pulse must stay high across one of them. A pulse of two clk periods is always taken, and a shorter one can be missed. |
 | single | input | 1 reads only the fuse at addr, 0 reads fuses 0 to addr |
 | addr3..addr0 | input | fuse to read, or the last fuse of a column read |
 | margin | input | 0 for a power-up read (32 cycles), 1 for a margin read (256 cycles) |
