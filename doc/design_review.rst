@@ -147,3 +147,8 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - medium
      - Half of each mirror master is switched out by its gate with verify (switches of pfet_01v8_lvt 1/0.35, so the halves conduct at slow), so hold, ipk, icn and vth see a normal read's currents.
      - verify bench at every corner: verify_decision 0, verify_hold_low and verify_hold_high (0.882 V lowest at slow, 1.187 V highest at fast), verify_packet_headroom (133 mV at fast, the lowest); bias bench: verify_dc_ratio (2.88, 2.41 and 2.65%) and verify_dump_stability (76.6, 79.1 and 74.0 degrees); verify_mirror_ratio in signoff/core.toml (0.195, 0.231 and 0.170%).
+   * - DR-23 short start pulse
+     - A start pulse between two rising clk edges starts no read.
+     - medium
+     - README, Ports: start must span a rising edge.
+     - Icarus run of the RTL with the kit gate, not kept as a test.

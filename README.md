@@ -162,7 +162,7 @@ Open items, all listed in signoff/pending with their reasons:
 - headroom_fast: the mirror masters' cascodes sit out of saturation at fast (-33.3 mV), and at the two fast, hot range crossings; both masters degrade alike, so the ratio rows stay met (doc/design_review.rst, DR-15).
 - mirror_ratio at ss with res and cap low, 0.319%, a range crossing outside CI (doc/crossings.md).
 - The model's ratio sigma from mismatch, 1.61% at slow against the plan's 1.6%.
-- CI's CPU time is above its budget of 200 CPU-minutes (Running).
+- CI's CPU time is at its budget of 200 CPU-minutes, 0.9 over it with system time, and moves with the machine's speed (Running).
 
 ## Running
 
@@ -180,7 +180,7 @@ make test     # builds everything, runs the project's tests, then signoff run on
 - `make linearity` runs margin reads at fast from k = 0.5 to 2 beside the model's curves (doc/linearity.md), and `make linearity-plot` redraws doc/count_k.png.
 - `make plots` redraws doc/loop_tt.png.
 
-The last CI run, at commit 15f14f5, took 35.9 minutes of wall time (2154 s inside `.ci/run`) and 238.8 CPU-minutes of user time (1.9 of system time) on 8 cores, against a budget of 200 CPU-minutes, so a 2-core machine would need about 120 minutes. This misses the budget and is listed in signoff/pending as ci-cpu. The run at 9df9ad2, with the same benches and the same figures, took 32.1 minutes and 218.9 CPU-minutes two hours earlier, and runs at 7254712 and 0a6c5a3 with nearly the same work took 249 and 305 CPU-minutes: the machine's speed moves by a quarter within the day (doc/simulation.md). The powerup bench's 48 mismatch runs take about two fifths of it. A larger time-step tolerance halved them, and KLU with a 2 ns step limit took a quarter off, but both let the comparator decide against its input in some runs and were not taken (doc/failures.md, doc/simulation.md). Nothing else simulated on the machine during the run.
+The last CI run, at commit 190917b, took 30.3 minutes of wall time (1819 s inside `.ci/run`) and 198.5 CPU-minutes of user time (2.4 of system time, 200.9 in all) on 8 cores, against a budget of 200 CPU-minutes, so a 2-core machine would need about 100 minutes. User time alone is within the budget, but the whole is 0.9 CPU-minutes over it, so it stays listed in signoff/pending as ci-cpu. The run at 15f14f5, with the same benches, took 35.9 minutes and 238.8 CPU-minutes of user time, and runs at 7254712 and 0a6c5a3 with nearly the same work took 249 and 305 CPU-minutes: the machine's speed moves by a quarter within the day (doc/simulation.md). The powerup bench's 48 mismatch runs take about two fifths of it. A larger time-step tolerance halved them, and KLU with a 2 ns step limit took a quarter off, but both let the comparator decide against its input in some runs and were not taken (doc/failures.md, doc/simulation.md). Nothing else simulated on the machine during the run.
 
 ## Tests
 
